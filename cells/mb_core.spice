@@ -17,7 +17,7 @@ xm2c vbp vcn nb vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 * NMOS 1:4 pair
 xm1 na vgn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit diode, moderate inversion at 10 uA
 xm2 nb vgnx ns vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 $ four units, K = 4
-xr1 ns vss vss sky130_fd_pr__res_high_po w=1 l=18.5 $ about 6.4 kOhm, 10 uA at tt with a 65 mV drop
+xr1 ns vss vss sky130_fd_pr__res_high_po_1p41 l=26.7 $ about 6.4 kOhm, 10 uA at tt with a 65 mV drop; 1.41 um is a width the kit draws
 
 * vcn bias
 xm5 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about I/13
