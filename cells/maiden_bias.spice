@@ -45,8 +45,11 @@ xdrive_b7 code7_q vss vss vdd vdd codeb7 sky130_fd_sc_hd__inv_1
 xdrive_7 codeb7 vss vss vdd vdd code7 sky130_fd_sc_hd__inv_1
 
 * Wire estimates between blocks
-cwire_itrim itrim vss 150f
-cwire_rsense rsense vss 100f
+* The generator, start-up and mirrors are drawn, so their own wiring comes from extraction. What stays here
+* is the wiring between blocks and to the pads.
+cwire_itrim itrim vss 300f
+cwire_rsense rsense vss 250f
+cwire_iout iout vss 150f
 cwire_vref vref vss 100f
 cwire_vbp vbp vss 100f
 cwire_vcp vcp vss 100f

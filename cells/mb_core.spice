@@ -30,5 +30,4 @@ xm7 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2
 xm8 vcp vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about I/20, low Vdsat below vcp
 xm9 vcp vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak, 0.3 to 0.5 uA once live
 
-cw_vgn vgn vss 10f $ wire estimate, to mb_startup
 .ends mb_core

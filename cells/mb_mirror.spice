@@ -45,9 +45,4 @@ xkick1 kick pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0
 xkick2 nbias pbias kick vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, holds fold near 0.35 V
 
-* wire estimates
-citrim itrim vss 150f $ wire estimate, from the trim array
-cpgate pgate vss 200f $ wire estimate, across both copies
-crsense rsense vss 150f $ wire estimate, to the pad
-ciout iout vss 150f $ wire estimate, to the pad
 .ends

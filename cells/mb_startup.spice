@@ -19,5 +19,4 @@ xmd st vgn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 p
 * injector, pulls the trim array gate line down in well under 1 us
 xmi vbp st vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cw_st st vss 5f $ wire estimate
 .ends mb_startup
