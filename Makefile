@@ -4,10 +4,12 @@ BUILD   := build
 SAR_DIR := $(BUILD)/sar
 SAR_SO  := $(SAR_DIR)/mb_sar_cosim.so
 RTL     := rtl/mb_sar.sv rtl/mb_sar_cosim.sv
+DRAWN   := mb_core mb_startup mb_mirror
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sar test wake clean
+.PHONY: all sar layout test wake clean
 
-all: sar
+all: sar layout
 
 sar: $(SAR_SO)
 
@@ -19,6 +21,17 @@ $(SAR_SO): $(RTL)
 		|| { tail -40 vlnggen.log; exit 1; }
 	test -f $(SAR_DIR)/.so || { tail -40 $(SAR_DIR)/vlnggen.log; exit 1; }
 	mv $(SAR_DIR)/.so $@
+
+# Drawn blocks, one Magic script each. Magic in batch exits 0 after a Tcl error, so the rule checks that
+# the view was written.
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(BUILD)/layout && rm -f $@ $(BUILD)/layout/$*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null \
+		|| { tail -40 $(BUILD)/layout/$*.log; exit 1; }
+	test -f $@ || { tail -40 $(BUILD)/layout/$*.log; exit 1; }
 
 test: all
 	python3 -m pytest -q tests

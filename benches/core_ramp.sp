@@ -7,14 +7,20 @@ xstart vdd_st 0 vgn vbp mb_startup
 
 .include trim_load.spice
 
+* Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns by a
+* voltage-controlled source. The copy draws nothing from the core, and ns is a labelled net of the layout.
+ecore_copy core_copy_top 0 xcore.ns 0 1
+vcore_copy core_copy_top core_copy 0
+xcore_copy core_copy 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
+
 * Gear integration, because trapezoidal integration rings by about 2% from step to step on the current through vit
 .option method=gear
 
 .control
-save i(vit) i(vst)
+save i(vcore_copy) i(vst)
 tran 2u 2.2m 0 2u
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt i(vit) i(vst)
+wrdata ramp.txt i(vcore_copy) i(vst)
 .endc
 .end

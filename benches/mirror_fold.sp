@@ -9,15 +9,41 @@ rload rsense 0 60k
 cpad rsense 0 3p
 vout iout 0 0.6
 
+* Device copies for the fold margin
+* Each device kind of the fold has a bench copy of one finger, whose gate, drain and source are held at the
+* voltages of the labelled nets of mb_mirror by voltage-controlled sources. The copies draw nothing from the
+* mirror, so their vds and vdsat are those of the drawn fingers, also on the extracted netlist.
+.subckt fold_copy_n d g s width=1 length=1
+ed dc 0 d 0 1
+eg gc 0 g 0 1
+es sc 0 s 0 1
+xm dc gc sc 0 sky130_fd_pr__nfet_01v8_lvt w={width} l={length} ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
+.ends fold_copy_n
+.subckt fold_copy_p d g s b width=1 length=1
+ed dc 0 d 0 1
+eg gc 0 g 0 1
+es sc 0 s 0 1
+eb bc 0 b 0 1
+xm dc gc sc bc sky130_fd_pr__pfet_01v8_lvt w={width} l={length} ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
+.ends fold_copy_p
+xndiode itrim itrim 0 fold_copy_n width=4 length=2
+xnmirror xdut.fold itrim 0 fold_copy_n width=4 length=2
+xncas xdut.pgate xdut.nbias xdut.fold fold_copy_n width=16 length=2
+xpdiode xdut.pgate xdut.pgate vdd vdd fold_copy_p width=2.1 length=2
+xsense xdut.sense_drain xdut.pgate vdd vdd fold_copy_p width=10 length=6.66
+xout xdut.out_drain xdut.pgate vdd vdd fold_copy_p width=10 length=6.66
+xsensecas rsense xdut.pbias xdut.sense_drain vdd fold_copy_p width=12 length=2
+xoutcas iout xdut.pbias xdut.out_drain vdd fold_copy_p width=12 length=2
+
 .control
-set nfets = ( xndiode xnmirror1 xnmirror2 xnmirror3 xnmirror4 xncas )
-set pfets = ( xpdiode1 xpdiode2 xpdiode3 xpdiode4 xsense1 xsense2 xsense3 xsense4 xout1 xout2 xout3 xout4 xsensecas xoutcas )
+set nfets = ( xndiode xnmirror xncas )
+set pfets = ( xpdiode xsense xout xsensecas xoutcas )
 set devices = ( )
 foreach dev $nfets
-  set devices = ( $devices @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat] )
+  set devices = ( $devices @m.{$dev}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.{$dev}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] )
 end
 foreach dev $pfets
-  set devices = ( $devices @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
+  set devices = ( $devices @m.{$dev}.xm.msky130_fd_pr__pfet_01v8_lvt[vds] @m.{$dev}.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat] )
 end
 save v(rsense) i(vout) i(vsupply) $devices
 tran 10n 20u

@@ -10,13 +10,19 @@
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
+* Core branch current, from a bench copy of the core resistor held at the voltage of xdut.xanalog.xcore.ns by a
+* voltage-controlled source. The copy draws nothing from the core, and ns is a labelled net of the layout.
+* Under mismatch the copy keeps its own draw, so core_ua is then nominal, while the start time is exact.
+ecore_copy core_copy_top 0 xdut.xanalog.xcore.ns 0 1
+vcore_copy core_copy_top core_copy 0
+xcore_copy core_copy 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
+
 .control
-save time v(done) v(rsense) i(vout) i(vsupply) @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+save time v(done) v(rsense) i(vout) i(vsupply) i(vcore_copy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 tran 10n $&stop
 let crossing_s = crossing + 0*time
 let vlogic_v = vlogic + 0*time
-let core_id = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt crossing_s vlogic_v core_id v(done) v(rsense) i(vout) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+wrdata wake.txt crossing_s vlogic_v i(vcore_copy) v(done) v(rsense) i(vout) i(vsupply) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 .endc

@@ -1,5 +1,8 @@
 * Maiden-bias top level
-.subckt maiden_bias vdd vss clk wake vref rsense iout done code0 code1 code2 code3 code4 code5 code6 code7
+* maiden_bias_analog holds every analog block and the trim drivers, with the trim logic's pins as ports, so that
+* a bench can drive the code from sources. maiden_bias adds the co-simulated trim search.
+.subckt maiden_bias_analog vdd vss clk vref rsense iout cmp_en cmp done_q done
++ code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7
 
 * Generator
 * vgnx is tied to vgn here, so that core_loop can break the loop between the two ports
@@ -12,17 +15,6 @@ xtrim vdd vss vbp vcp itrim code0 code1 code2 code3 code4 code5 code6 code7
 xmirror vdd vss itrim rsense iout mb_mirror
 xcomparator vdd vss vbp vcp rsense vref clk_latch cmp_en cmp mb_comparator
 xclock_gate clk cmp_en vss vss vdd vdd clk_latch sky130_fd_sc_hd__and2_1
-
-* Trim search, co-simulated
-* The bridges stand for the input and output pins of the synthesised logic: 50 ps to sample a pin and
-* a 300 ps clock-to-output delay with 150 ps edges, close to sky130_fd_sc_hd flip-flops into one inverter.
-asar_pins [wake cmp clk] [wake_d cmp_d clk_d] sar_input
-asar [wake_d cmp_d clk_d] [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
-asar_outputs [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [cmp_en done_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q] sar_output
-.model sar_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-.model sar_logic d_cosim simulation="$ROOT/build/sar/mb_sar_cosim.so" delay=300p
-.model sar_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
 
 * Trim drivers
 xdrive_done_b done_q vss vss vdd vdd doneb sky130_fd_sc_hd__inv_1
@@ -55,4 +47,21 @@ cwire_vbp vbp vss 100f
 cwire_vcp vcp vss 100f
 cwire_clk_latch clk_latch vss 10f
 cwire_cmp_en cmp_en vss 20f
+.ends maiden_bias_analog
+
+.subckt maiden_bias vdd vss clk wake vref rsense iout done code0 code1 code2 code3 code4 code5 code6 code7
+xanalog vdd vss clk vref rsense iout cmp_en cmp done_q done
++ code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7
++ maiden_bias_analog
+
+* Trim search, co-simulated
+* The bridges stand for the input and output pins of the synthesised logic: 50 ps to sample a pin and
+* a 300 ps clock-to-output delay with 150 ps edges, close to sky130_fd_sc_hd flip-flops into one inverter.
+asar_pins [wake cmp clk] [wake_d cmp_d clk_d] sar_input
+asar [wake_d cmp_d clk_d] [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+asar_outputs [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [cmp_en done_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q] sar_output
+.model sar_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
+.model sar_logic d_cosim simulation="$ROOT/build/sar/mb_sar_cosim.so" delay=300p
+.model sar_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p
 .ends maiden_bias

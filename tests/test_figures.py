@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import figures  # noqa: E402
 
-WAKE_NAMES = ["time", "crossing_s", "vlogic_v", "core_id", "v(done)", "i(vout)", "i(vsupply)"] + [f"v(code{bit})" for bit in range(8)]
+WAKE_NAMES = ["time", "crossing_s", "vlogic_v", "i(vcore_copy)", "v(done)", "i(vout)", "i(vsupply)"] + [f"v(code{bit})" for bit in range(8)]
 
 
 def write(path, names, rows):
@@ -304,41 +304,66 @@ def test_fold_without_vdsat_fails(tmp_path):
         figures.fold_figures(figures.read_waveforms(path))
 
 
+def ramp_rows(core, startup):
+    return [[index * 2e-6, core if index > 1040 else 0.0, startup if index > 1040 else 1e-6] for index in range(1101)]
+
+
 def test_ramp_currents(tmp_path):
-    rows = [[index * 2e-6, 2.5e-6 if index > 1040 else 0.0, 48e-9 if index > 1040 else 1e-6] for index in range(1101)]
-    result = figures.ramp_figures(figures.read_waveforms(write(tmp_path / "ramp.txt", ["time", "i(vit)", "i(vst)"], rows)))
+    path = write(tmp_path / "ramp.txt", ["time", "i(vcore_copy)", "i(vst)"], ramp_rows(10e-6, 48e-9))
+    result = figures.ramp_figures(figures.read_waveforms(path))
     assert result["i_core_ua"] == pytest.approx(10.0, rel=1e-6)
     assert result["i_startup_na"] == pytest.approx(48.0, rel=1e-6)
 
 
-def offset_rows(threshold, start=-30e-3):
-    """A 1 mV a cycle ramp from `start`, clock falling at k + 0.5 us, cmp high once the input passed threshold."""
-    rows, step = [], 5e-9
-    for index in range(int(round(62e-6 / step)) + 1):
-        t = index * step
-        vd = start + max(0.0, t - 2e-6) * 1e3
-        clock = 1.8 if (t % 1e-6) < 0.5e-6 else 0.0
-        last_fall = math.floor((t - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6
-        cmp = 1.8 if last_fall > 0 and t - last_fall > 2e-9 and start + max(0.0, last_fall - 2e-6) * 1e3 > threshold else 0.0
-        rows.append([t, 0.6 + vd, 0.6, clock, cmp])
+def test_ramp_averages_only_after_the_ramp(tmp_path):
+    """The last 100 us only: a current that is 1 uA until 2.08 ms must not pull the figure up."""
+    path = write(tmp_path / "ramp.txt", ["time", "i(vcore_copy)", "i(vst)"], ramp_rows(5e-6, 20e-9))
+    result = figures.ramp_figures(figures.read_waveforms(path))
+    assert result["i_core_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert result["i_startup_na"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_ramp_without_the_core_copy_fails(tmp_path):
+    path = write(tmp_path / "ramp.txt", ["time", "i(vit)", "i(vst)"], ramp_rows(2.5e-6, 48e-9))
+    with pytest.raises(figures.BadWaveform, match="vcore_copy"):
+        figures.ramp_figures(figures.read_waveforms(path))
+
+
+def test_block_current_and_supply(tmp_path):
+    rows = [[index * 10e-9, 7e-6 + (1e-6 if index < 200 else 0.0), -15.5e-6] for index in range(1001)]
+    result = figures.block_figures(figures.read_waveforms(write(tmp_path / "block.txt", ["time", "i(vcore_copy)", "i(vsup)"], rows)))
+    assert result["i_core_ua"] == pytest.approx(7.0, rel=1e-6)
+    assert result["idd_ua"] == pytest.approx(15.5, rel=1e-6)
+
+
+def startup_rows(inject, pullup, end=70e-6):
+    """The injector pulls `inject` from vbp while the core is dead (before 30 us) and the stack carries `pullup`
+    once it is live."""
+    rows = []
+    for index in range(int(round(end / 0.1e-6)) + 1):
+        t = index * 0.1e-6
+        live = t > 31e-6
+        rows.append([t, pullup if live else 2e-6, 0.0 if live else -inject, 0.002 if live else 1.2])
     return rows
 
 
-@pytest.mark.parametrize("threshold", [-4.6e-3, 3.3e-3])
-def test_offset_of_a_known_threshold(tmp_path, threshold):
-    path = write(tmp_path / "offset.txt", ["time", "v(inp)", "v(inn)", "v(clk)", "v(cmp)"], offset_rows(threshold))
-    assert figures.offset_figures(figures.read_waveforms(path))["offset_mv"] == pytest.approx(threshold * 1e3, abs=1.05)
+def test_startup_block_reads_both_states(tmp_path):
+    path = write(tmp_path / "startup.txt", ["time", "i(vst)", "i(vvbp)", "v(xdut.st)"], startup_rows(90e-6, 75e-9))
+    result = figures.startup_figures(figures.read_waveforms(path))
+    assert result["inject_ua"] == pytest.approx(90, rel=1e-6)
+    assert result["pullup_na"] == pytest.approx(75, rel=1e-6)
+    assert result["st_live_mv"] == pytest.approx(2, rel=1e-6)
 
 
-def test_offset_above_the_whole_ramp_fails(tmp_path):
-    path = write(tmp_path / "offset.txt", ["time", "v(inp)", "v(inn)", "v(clk)", "v(cmp)"], offset_rows(-50e-3))
-    with pytest.raises(figures.BadWaveform, match="from below"):
-        figures.offset_figures(figures.read_waveforms(path))
+def test_startup_block_that_ends_too_early_fails(tmp_path):
+    path = write(tmp_path / "startup.txt", ["time", "i(vst)", "i(vvbp)", "v(xdut.st)"], startup_rows(90e-6, 75e-9, end=35e-6))
+    with pytest.raises(figures.BadWaveform, match="live window"):
+        figures.startup_figures(figures.read_waveforms(path))
 
 
 def test_a_repeated_time_point_keeps_the_later_sample(tmp_path):
-    path = write(tmp_path / "ramp.txt", ["time", "i(vit)", "i(vst)"], [[0, 1, 1], [1e-6, 2, 2], [1e-6, 3, 3], [2e-6, 4, 4]])
-    assert figures.read_waveforms(path)["i(vit)"] == [1, 3, 4]
+    path = write(tmp_path / "ramp.txt", ["time", "i(vcore_copy)", "i(vst)"], [[0, 1, 1], [1e-6, 2, 2], [1e-6, 3, 3], [2e-6, 4, 4]])
+    assert figures.read_waveforms(path)["i(vcore_copy)"] == [1, 3, 4]
 
 
 def test_time_that_runs_backwards_fails(tmp_path):

@@ -29,10 +29,14 @@ KICK_SUPPLY_AT = 1e-6
 # carries integration noise.
 FOLD_AT = 19.5e-6
 SENSE_RESISTOR = 60e3
-# Offset bench: a decision is read 300 ns after its falling edge, before the next reset
-OFFSET_READ = 300e-9
 # Core ramp bench: currents averaged over the last 100 us, after the ramp
 RAMP_WINDOW = 100e-6
+# Core block bench: currents averaged over the last 5 us
+BLOCK_WINDOW = 5e-6
+# Start-up block bench: the core is dead until 30 us; the injector is read over 25 to 29 us and the pull-up over
+# the last 10 us
+STARTUP_DEAD = (25e-6, 29e-6)
+STARTUP_LIVE = 10e-6
 
 
 class BadWaveform(Exception):
@@ -143,7 +147,7 @@ def wake_figures(columns):
         raise BadWaveform(f"the output sources no current ({final:.4g} A)")
     settled = settled_since(time, output, final, SETTLE_BAND, crossing)
     supply = -average(time, column(columns, "i(vsupply)"), end - FINAL_WINDOW, end)
-    core = column(columns, "core_id")
+    core = column(columns, "i(vcore_copy)")
     # The core is judged up to done alone. Switching the comparator off at done moves it briefly, and
     # each code change kicks it by about 0.2% for a few tens of ns, so we take its first entry into the band.
     core_final = average(time, core, done - FINAL_WINDOW, done)
@@ -271,38 +275,48 @@ def fold_figures(columns):
 
 
 def ramp_figures(columns):
-    """Core ramp bench: code 128 steers a quarter of the core current into itrim."""
+    """Core ramp bench: the core branch current through the bench copy of the core resistor, and the start-up's supply."""
     time = column(columns, "time")
     start = time[-1] - RAMP_WINDOW
     return {
-        "i_core_ua": 4 * average(time, column(columns, "i(vit)"), start, time[-1]) * 1e6,
+        "i_core_ua": average(time, column(columns, "i(vcore_copy)"), start, time[-1]) * 1e6,
         "i_startup_na": average(time, column(columns, "i(vst)"), start, time[-1]) * 1e9,
     }
 
 
-def offset_figures(columns):
-    """Comparator offset bench: the input at the first decision that reads high on a rising ramp."""
+def block_figures(columns):
+    """Core block bench: the core branch current and the core's own supply current."""
     time = column(columns, "time")
-    differential = [inp - inn for inp, inn in zip(column(columns, "v(inp)"), column(columns, "v(inn)"))]
-    clock, decision = column(columns, "v(clk)"), column(columns, "v(cmp)")
-    level = max(clock) / 2
-    falls = [fall for fall in crossings(time, clock, level, False) if fall + OFFSET_READ < time[-1]]
-    highs = [interpolate(time, decision, fall + OFFSET_READ) > level for fall in falls]
-    if True not in highs or not highs or highs[0]:
-        raise BadWaveform("the ramp does not cross the comparator's threshold from below")
-    first = highs.index(True)
-    return {"offset_mv": interpolate(time, differential, falls[first]) * 1e3}
+    start = time[-1] - BLOCK_WINDOW
+    return {
+        "i_core_ua": average(time, column(columns, "i(vcore_copy)"), start, time[-1]) * 1e6,
+        "idd_ua": -average(time, column(columns, "i(vsup)"), start, time[-1]) * 1e6,
+    }
+
+
+def startup_figures(columns):
+    """Start-up block bench: the injector's pull on vbp while the core is dead, the pull-up once it is live."""
+    time = column(columns, "time")
+    if time[-1] - STARTUP_LIVE < STARTUP_DEAD[1]:
+        raise BadWaveform(f"the run ends at {time[-1] * 1e6:.4g} us, before the live window")
+    pullup = average(time, column(columns, "i(vst)"), time[-1] - STARTUP_LIVE, time[-1])
+    return {
+        "inject_ua": -average(time, column(columns, "i(vvbp)"), *STARTUP_DEAD) * 1e6,
+        "pullup_na": pullup * 1e9,
+        "st_live_mv": average(time, column(columns, "v(xdut.st)"), time[-1] - STARTUP_LIVE, time[-1]) * 1e3,
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "fold", "ramp", "offset"])
+    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "fold", "ramp", "block", "startup"])
     parser.add_argument("file", nargs="?", help="the wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     file = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures,
-                   "fold": fold_figures, "ramp": ramp_figures, "offset": offset_figures}[args.bench]
+                   "fold": fold_figures, "ramp": ramp_figures, "block": block_figures,
+                   "startup": startup_figures}[args.bench]
         figures = measure(read_waveforms(file))
     except BadWaveform as error:
         print(f"error: {error}", file=sys.stderr)

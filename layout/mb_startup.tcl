@@ -1,0 +1,136 @@
+# mb_startup layout: start-up pull-up stack, discharge and injector
+
+set segment_length 20
+set segments 11
+
+# Rows 0.42 um wide, 0.30 um apart, so the li and metal1 on the contacts keep their spacing
+set row_pitch 0.72
+
+set cell mb_startup
+set out build/layout
+
+# Helpers (all sizes in um)
+proc rect {layer x0 y0 x1 y1} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    label $name c $layer
+}
+
+proc place {device x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $device child 0 0
+}
+
+# Tap ring through the contact centre lines x0, x1, y0, y1
+proc ring {kind x0 y0 x1 y1 vias} {
+    if {$kind eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    box values [format %.3fum [expr {($x0 + $x1) / 2.0}]] [format %.3fum [expr {($y0 + $y1) / 2.0}]] \
+        [format %.3fum [expr {($x0 + $x1) / 2.0}]] [format %.3fum [expr {($y0 + $y1) / 2.0}]]
+    sky130::guard_ring [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
+        [dict merge $sky130::ruleset $types {full_metal 1} $vias]
+}
+
+# Device cells, each drawn centred on its own origin
+load ${cell}_segment
+box values 0 0 0 0
+sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
+    [list w 0.42 l $segment_length nf 1 guard 0 topc 0 botc 0]]
+load ${cell}_discharge
+box values 0 0 0 0
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    {w 2.5 l 2 nf 1 guard 0 topc 1 botc 0}]
+load ${cell}_injector
+box values 0 0 0 0
+sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
+    {w 2 l 1 nf 1 guard 0 topc 1 botc 0}]
+
+load ${cell}_draft
+box values 0 0 0 0
+
+# Floorplan
+# The generator centres a device with only a top gate contact on its bounding box,
+# so its channel sits 0.155 um below the cell origin.
+set shift 0.155
+set half [expr {$segment_length / 2.0}]
+set top [expr {($segments - 1) * $row_pitch}]
+set nx0 [expr {-($half + 0.715)}]
+set nx1 [expr {$half + 0.715}]
+set ny0 -1.115
+set ny1 [expr {$top + 0.685}]
+set mx [expr {$half + 2.65}]
+set my [expr {$top - 0.9}]
+set iy [expr {$my - 3.1}]
+set px0 [expr {$nx0 - 0.69}]
+set px1 [expr {$mx + 1.715}]
+set py0 [expr {$ny0 - 0.69}]
+set py1 [expr {$ny1 + 0.69}]
+
+# Substrate ring first, since it fills its inside with p-well
+ring p $px0 $py0 $px1 $py1 {viagb 100}
+
+# Well ring and n-well on vdd
+ring n $nx0 $ny0 $nx1 $ny1 {viagl 100}
+
+# Pull-up stack, one row per segment
+for {set row 0} {$row < $segments} {incr row} {
+    place ${cell}_segment 0 [expr {$row * $row_pitch}]
+}
+
+# Gates merged into one poly plate, tied to vss at its foot
+rect poly -$half -0.77 $half [expr {$top + 0.34}]
+rect pc -0.5 -0.685 0.5 -0.515
+rect li -0.58 -0.685 0.58 -0.515
+rect viali -0.3 -0.685 0.3 -0.515
+rect m1 -0.36 -0.745 0.36 -0.455
+rect m1 -0.36 $py0 0.36 -0.455
+
+# Serpentine: neighbouring rows join on alternate sides
+# With an odd count the last row ends on the right, where st leaves.
+for {set row 0} {$row < $segments - 1} {incr row} {
+    set y0 [expr {$row * $row_pitch - 0.21}]
+    set y1 [expr {($row + 1) * $row_pitch + 0.21}]
+    if {$row % 2 == 0} {
+        rect m1 [expr {$half + 0.03}] $y0 [expr {$half + 0.26}] $y1
+    } else {
+        rect m1 [expr {-$half - 0.26}] $y0 [expr {-$half - 0.03}] $y1
+    }
+}
+
+# First row to the well ring (vdd)
+rect li [expr {$nx0 - 0.085}] -0.085 [expr {-$half - 0.06}] 0.085
+
+# Discharge above the injector, beside the stack
+place ${cell}_discharge $mx [expr {$my + $shift}]
+place ${cell}_injector $mx [expr {$iy + $shift}]
+
+# st: stack top, discharge drain, injector gate
+rect m1 [expr {$half + 0.03}] [expr {$top - 0.115}] [expr {$mx - 1.03}] [expr {$top + 0.115}]
+rect m1 [expr {$mx - 1.26}] [expr {$iy + 1.16}] [expr {$mx - 1.03}] [expr {$my - 1.0}]
+rect m1 [expr {$mx - 1.26}] [expr {$iy + 1.16}] [expr {$mx - 0.48}] [expr {$iy + 1.39}]
+
+# Sources to the substrate ring
+rect li [expr {$mx + 1.06}] [expr {$my - 0.085}] $px1 [expr {$my + 0.085}]
+rect li [expr {$mx + 0.56}] [expr {$iy - 0.085}] $px1 [expr {$iy + 0.085}]
+
+# Labels
+pin vdd metal1 [expr {$nx0 - 0.085}] -0.2 [expr {$nx0 + 0.085}] 0.2
+pin vss metal1 -0.2 [expr {$py0 - 0.085}] 0.2 [expr {$py0 + 0.085}]
+pin vgn metal1 [expr {$mx - 0.5}] [expr {$my + 1.45}] [expr {$mx + 0.5}] [expr {$my + 1.6}]
+pin vbp metal1 [expr {$mx - 0.76}] [expr {$iy - 0.5}] [expr {$mx - 0.53}] [expr {$iy + 0.5}]
+pin st metal1 [expr {$half + 0.5}] [expr {$top - 0.1}] [expr {$half + 1.0}] [expr {$top + 0.1}]
+
+# Flat copy as the top cell
+flatten $cell
+load $cell
+cellname filepath $cell $out
+save
+gds write $out/$cell.gds
+quit -noprompt
