@@ -6,8 +6,9 @@ SAR_SO  := $(SAR_DIR)/mb_sar_cosim.so
 RTL     := rtl/mb_sar.sv rtl/mb_sar_cosim.sv
 DRAWN   := mb_core mb_startup mb_mirror
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORES   ?= $(shell nproc)
 
-.PHONY: all sar layout test wake clean
+.PHONY: all sar layout pictures test wake mismatch crossings clean
 
 all: sar layout
 
@@ -33,12 +34,32 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 		|| { tail -40 $(BUILD)/layout/$*.log; exit 1; }
 	test -f $@ || { tail -40 $(BUILD)/layout/$*.log; exit 1; }
 
+# Pictures of the drawn blocks for the documents, with KLayout's Python module ($(PYTHON_EXE))
+pictures: layout
+	mkdir -p doc/layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) tools/render_layout.py $(BUILD)/layout/$$cell.gds doc/layout/$$cell.png --width 480 || exit 1; done
+
 test: all
 	python3 -m pytest -q tests
 
 # The whole circuit waking at tt, with its figures
 wake: all
 	signoff sim signoff/maiden_bias.toml wake_fast --corner tt --samples 0
+
+# Longer records that CI does not make. A run that fails is kept in the record as a failed run.
+MISMATCH_RUN := signoff sim signoff/maiden_bias.toml wake_fast --corner tt,ss_cold,ff_hot --samples 100 -j $(CORES) --out $(BUILD)/mismatch
+mismatch: all
+	$(MISMATCH_RUN) > $(BUILD)/mismatch.log 2>&1 || true
+	python3 tools/records.py mismatch $(BUILD)/mismatch $(BUILD)/mismatch.log --command "$(MISMATCH_RUN)" > $(BUILD)/mismatch.md
+	mv $(BUILD)/mismatch.md doc/mismatch.md
+
+CROSSING_BENCHES := core_block startup_block core_ramp core_loop mirror_fold comparator_kick trim_step wake_fast
+CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc --samples 0 -j $(CORES) --out $(BUILD)/crossings
+crossings: all
+	$(CROSSING_RUN) > $(BUILD)/crossings.log 2>&1 || true
+	python3 tools/records.py crossings $(BUILD)/crossings $(BUILD)/crossings.log --command "$(CROSSING_RUN)" \
+		$(CROSSING_BENCHES:%=--bench %) > $(BUILD)/crossings.md
+	mv $(BUILD)/crossings.md doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

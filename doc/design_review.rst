@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reading it against the specification, with concrete cases
 worked by hand from the kit's model cards. A second reading of the plan added one case on the settling of the
-sense path. Each case below failed the plan as first written. The fix is what the design now does, and the
+sense path. The first whole circuit was then reviewed by reading its netlists and the waveforms of its signoff
+run, which added the last five cases. Each case below failed the design as it then stood. The fix is what the design now does, and the
 last column names the row or run that shows it. Rows named in the last column are rows of
 ``signoff/maiden_bias.toml``. Where such a row is not yet met, it is listed in ``signoff/pending`` with its
 figure.
@@ -82,3 +83,48 @@ figure.
        calibrated out. The sense pin may carry at most 3 pF outside the chip, and every whole-circuit bench
        puts 3 pF there.
      - ``trim_step_settling`` at ss_cold, ``iout_trimmed`` and ``iout_trimmed_mismatch``.
+   * - Mismatch at ff_hot. Over ten samples a corner the trimmed current had a sigma of 1.13% at tt, 1.23% at
+       ss_cold and 1.62% at ff_hot, so the 3-sigma band at ff_hot was 9.49 to 10.46 uA. In sample 7 the trial
+       of code 94 left the sense node about 12 mV below vref and was still judged too high, and the output
+       ended at 9.669 uA. The comparator offset was about 6 mV sigma at tt, far above the 1.6 mV of the plan.
+     - Serious, margin
+     - The latch offset was found to come from its input common mode. The preamp outputs sit near 0.3 V, so the
+       PMOS latch inputs ran with more than 1 V of overdrive (24 mV latch offset, against 4.4 mV at 0.9 V), and
+       at ff_hot the cross-coupled pairs regenerated before the inputs had integrated. Weak-inversion lvt
+       followers now lift the latch gates by one Vsg, and 100 fF MIM capacitors on the latch's integration
+       nodes let the inputs integrate first (design note "Latch common mode and integration").
+     - ``comparator_offset_sigma`` (at most 2 mV over 30 samples at every corner) and
+       ``iout_mismatch_3sigma`` (mean plus and minus three sigma over 30 samples within 9.6 to 10.4 uA at
+       every corner). ``make mismatch`` records 100 samples a corner in ``doc/mismatch.md``.
+   * - Extraction of the drawn blocks. ``wake_run.spice`` read the core current from the drain current of
+       ``xcore.xm1`` and ``mirror_fold.sp`` read vds and vdsat of the mirror devices. The extracted netlist
+       renumbers its devices, so those probes and the met row ``mirror_fold_headroom`` fail once the blocks are
+       drawn.
+     - Serious
+     - The core current is the current of a bench copy of the core resistor, held at the voltage of the
+       labelled net ``ns`` by a voltage-controlled source. The fold margin is read from bench copies of one
+       finger of each device kind, whose terminals are held at the voltages of the labelled nets of mb_mirror.
+       Neither copy draws current from the circuit.
+     - ``mirror_fold_headroom`` and ``wake_fast`` (``core_start_us``, ``core_ua``) on the extracted layout.
+       The measures have tests under ``make test``.
+   * - ``core_ramp`` printed as ``i_core_ua`` four times the trim current at code 128, which equals the core
+       branch current only through the ratio of the trim units to the core devices.
+     - Minor
+     - ``i_core_ua`` is the current of the bench copy of the core resistor, which is the current of the wide
+       core branch itself.
+     - ``core_start_slow_ramp`` at every corner.
+   * - The core resistor was res_high_po at 1 um wide. The kit draws res_high_po only at 0.35, 0.69, 1.41, 2.85
+       and 5.73 um, the widths at which its models are characterised, so the block could not be drawn as
+       simulated.
+     - Serious for the layout
+     - The resistor is sky130_fd_pr__res_high_po_1p41 at 26.7 um, which centres the core at 10.0 uA and code 128
+       at tt (code 179 at ss_cold, 95 at ff_hot).
+     - ``iout_trimmed_typ`` and the LVS of ``signoff/mb_core.toml``.
+   * - ``trim_step.sp`` repeated the code drivers and the bench parts that the top level and
+       ``wake_parts.spice`` already held, so a change in one could silently miss the other.
+     - Minor
+     - The top level is split into ``maiden_bias_analog`` (every analog block and the trim drivers) and
+       ``maiden_bias`` (that plus the co-simulated trim search). ``trim_step.sp`` drives the trim logic's pins
+       of ``maiden_bias_analog``, and the clock, reference, precision resistor and output load are in
+       ``bench_parts.spice``, which ``wake_parts.spice`` includes as well.
+     - ``trim_step_settling`` at every corner.

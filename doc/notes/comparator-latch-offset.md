@@ -14,4 +14,5 @@ capacitors 7/7 (about 400 fF). Inputs of 8/1 gave the same offset but a 2.5 mV k
 sizes the offset sigma is 4.6 mV over six samples at tt, the kick is at most 0.44 mV, and all 30 mismatch samples
 of `wake_fast` lie between 9.67 and 10.17 uA (`signoff sim signoff/maiden_bias.toml wake_fast`). Variants that
 enlarged only the cross-coupled pfets, the buffers or the preamp cascodes did not move the offset, so part of
-the remaining 4 mV is still unexplained and the offset is recorded, not designed to the 1.6 mV of the plan.
+the remaining 4 mV is still unexplained and the offset is recorded, not designed to the 1.6 mV of the plan. The rest was later traced to the latch input common mode (design note "Latch common mode and
+integration").
