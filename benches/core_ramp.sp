@@ -1,11 +1,15 @@
-Maiden-bias core and start-up on a 2 ms supply ramp, trim array as load
+Maiden-bias core and start-up on a 2 ms supply ramp, trim array gates as load
 vsup vdd 0 pwl(0 0 2m {vdd} 2.2m {vdd})
 vst vdd vdd_st 0
 
 xcore vdd 0 vbp vcp vgn vgn mb_core
 xstart vdd_st 0 vgn vbp mb_startup
 
-.include trim_load.spice
+* Trim array gates at code 128, 18.5 to 19.7 pF on vbp and 1.4 to 1.5 pF on vcp over the corners (trim_gate_load).
+* Capacitors stand for the array here so that the run holds only drawn blocks and is judged on their extracted
+* layout, as the start-up rows ask. The array draws no direct current from either line.
+cload_vbp vbp 0 20p
+cload_vcp vcp 0 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns by a
 * voltage-controlled source. The copy draws nothing from the core, and ns is a labelled net of the layout.
