@@ -23,39 +23,77 @@ so the trim follows process, resistor spread and the temperature of the moment.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/maiden_bias.toml` on 2026-12-25, on the schematic
-netlists with junction areas and estimated wire loads (no layout is extracted yet). Mismatch is ten fixed-seed
-samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot
-(ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from one run of `signoff run` on each configuration in `signoff/` on 2026-12-25.
+mb_core, mb_startup and mb_mirror are drawn, and every bench that holds them simulates their extracted layout
+(capacitance only). The trim array, the comparator and the kit logic cells stay schematic, so a run that holds
+one of them counts as a schematic run. In the Netlist column, "extracted" means that every block of the run was
+extracted, and "schematic and extracted" that the drawn blocks were extracted and the rest was schematic. Mismatch is 30 fixed-seed samples at
+each corner for the sigma and 3-sigma rows and 10 for the every-sample row. Corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 10.03 uA | tt | schematic and extracted | met |
+| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 10.03 uA (10.00 to 10.03) | tt | schematic and extracted | met |
+| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 10.03 uA (10.00 to 10.03) | tt | schematic and extracted | met |
+| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 10.11 uA (9.913 to 10.11) | tt, sample 4 | schematic and extracted | met |
+| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 9.838 uA (band 9.838 to 10.13) | ss_cold | schematic and extracted | met |
+| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.0 us | every corner | schematic and extracted | met |
+| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.0 us | every corner | schematic and extracted | met |
+| Core current after the 2 ms ramp (`core_start_slow_ramp`) | at least 2.5 uA | 7.15 uA (7.15 to 13.93) | ss_cold | extracted | met |
+| Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | extracted | met on the extracted layout |
+| Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 74.9 nA | ff_hot | extracted | missed, stretch row |
+| Core loop gain peak (`core_loop_gain`) | at most 0.8 | 0.547 | ff_hot | schematic and extracted | met |
+| Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.22% | ss_cold | schematic and extracted | met |
+| Supply current after calibration (`supply_current`) | at most 70 uA | 57.5 uA | tt | schematic and extracted | met |
+| Model start-up time against transistors (`model_startup`) | -20 to 20% | | | | not built |
+| Logic bench, reset test, routing and slack (`logic_*`) | 0 failures, 0 slack | | | | not built |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.75 mV (1.42 at tt, 1.58 at ss_cold) | ff_hot | schematic and extracted | met |
+| Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.116 mV | ff_hot | schematic and extracted | met |
+| Comparator decision held through reset (`comparator_hold`) | 0 errors | 0 | every corner | schematic and extracted | met |
+| Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 249 mV | ff_hot | extracted | met |
+| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.195 step | ff_hot | schematic and extracted | met |
+
+The project's own rows, which come from the design review, are `iout_mismatch_3sigma`,
+`comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `mirror_fold_headroom` and
+`trim_step_settling`. The others are the specification's locked rows. The final codes of that run were 128 at tt, 179 at ss_cold and 95 at ff_hot. The stretch row is
+recorded as measured and gates nothing (design note "Start-up branch current against the stretch row"). Everything
+that is not met or not built yet is listed in `signoff/pending`. Both circuit faults were caught: the swapped
+comparator inputs gave 0.029 uA at tt, and the short start-up segments, drawn and in the schematic, gave 305 nA at
+ff_hot.
+
+`make mismatch` ran 100 samples of `wake_fast` at each corner. The trimmed current had a sigma of 0.056 uA at tt,
+0.068 uA at ss_cold and 0.062 uA at ff_hot, all 300 samples lay between 9.81 and 10.15 uA, and the codes ranged
+from 86 to 213 (`doc/mismatch.md`). `make crossings` ran each block's shortest bench once at ss with low R and C
+at -40 C, ff at 1.62 V and 85 C, and ff at 1.98 V and 85 C with high R and C. Every row held there, the closest
+being `trim_step_settling` at 0.244 step at ff with high R and C (`doc/crossings.md`).
+
+One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.9 s of CPU time in ngspice, and
+`wake_slow` 15.8 s, measured by rerunning the decks of that signoff run under `time` on one core. The signoff run of
+`signoff/maiden_bias.toml` took 7.0 minutes on 8 cores (50 CPU minutes), planted faults included, and each of
+the three drawn blocks' configurations under a minute.
+
+## Drawn blocks
+
+Each drawn block has one Magic script under `layout/` that places the kit's device generators and draws its own
+wiring, and its own configuration of kind analog with DRC, LVS, extraction and one row on the block alone.
+`make layout` builds the views under `build/layout/` and `make pictures` renders the pictures below from them.
+
+| Block | Area (signoff) | DRC and LVS | Row on the block alone | Figure |
 |---|---|---|---|---|
-| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 10.02 uA | tt | met |
-| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 10.04 uA (9.998 to 10.04) | ff_hot | met |
-| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 10.04 uA (9.998 to 10.04) | ff_hot | met |
-| Output current under mismatch (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 9.669 uA (9.669 to 10.17) | ff_hot, sample 7 | met |
-| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.0 us | every corner | met |
-| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.0 us | every corner | met |
-| Core current after the 2 ms ramp (`core_start_slow_ramp`) | at least 2.5 uA | 7.38 uA (7.38 to 13.3) | ss_cold | met |
-| Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | met |
-| Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 74.9 nA | ff_hot | missed, stretch row |
-| Core loop gain peak (`core_loop_gain`) | at most 0.8 | 0.548 | ff_hot | met |
-| Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.22% | ss_cold | met |
-| Supply current after calibration (`supply_current`) | at most 70 uA | 57.7 uA | tt | met |
-| Model start-up time against transistors (`model_startup`) | -20 to 20% | | | not built |
-| Logic bench, reset test, routing and slack (`logic_*`) | 0 failures, 0 slack | | | not built |
-| Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.445 mV | ff_hot | met |
-| Comparator decision held through reset (`comparator_hold`) | 0 errors | 0 | every corner | met |
-| Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 249 mV | ff_hot | met |
-| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.214 step | tt | met |
+| `mb_core` | 2104 um2 | no violation, 14 devices and 6 ports match | `core_current_untrimmed`, 5.5 to 18 uA | 7.15 to 13.93 uA |
+| `mb_startup` | 283 um2 | no violation, 13 devices and 4 ports match | `startup_pullup_block`, at most 100 nA | 74.9 nA at ff_hot |
+| `mb_mirror` | 3993 um2 | no violation, 26 devices and 5 ports match | `mirror_copy_ratio`, -1 to 1% | within 0.001% |
 
-The last four rows are the project's own checks of the design review. The final codes of
-that run were 127 at tt, 177 at ss_cold and 95 at ff_hot. The stretch row is recorded as measured and gates
-nothing. Everything that is not met or not built yet is listed in `signoff/pending`.
+The core's NMOS 1:4 pair is drawn D BB A BB D with dummies, its PMOS mirror and cascodes D AA BB BB AA D, and
+its res_high_po (1.41 um, 26.7 um long) has a dummy strip on each side. The mirror's sense and output copies are
+common-centroid in two rows of ten fingers (D AA BBBB AA D over D BB AAAA BB D), and the NMOS input mirror is
+D BB A BB D. Every group has its own tap ring. The mirror fault (`tests/faults/mirror_contact_missing.patch`, the
+via that joins the output cascode to the `iout` strap left out) fails LVS of `signoff/mb_mirror.toml`.
 
-One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 8.9 s of CPU time in ngspice, and
-`wake_slow` 11.7 s, measured by rerunning the decks of that signoff run under `time`. The whole signoff run took
-79 s on 8 cores (8.3 CPU minutes), planted faults included.
+| mb_core | mb_startup | mb_mirror |
+|---|---|---|
+| ![mb_core](doc/layout/mb_core.png) | ![mb_startup](doc/layout/mb_startup.png) | ![mb_mirror](doc/layout/mb_mirror.png) |
 
 ## Ports
 
@@ -74,16 +112,20 @@ One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 
 
 The project needs the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with
-d_cosim, Verilator, the SKY130 kit under `PDK_ROOT`, Python 3 and pytest.
+d_cosim, Verilator, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 and pytest, and KLayout's Python module
+(`$PYTHON_EXE`) for the layout pictures.
 
-The whole circuit waking at tt on the 20 ns ramp, printing its figures (`iout_ua`, `t_ready_us`, `idd_ua`, the
-code reached and the core start time):
+| Command | What it does |
+|---|---|
+| `make` | Builds the co-simulation library of mb_sar and the views of the drawn blocks under `build/` |
+| `make wake` | The whole circuit waking at tt on the 20 ns ramp, printing its figures (`iout_ua`, `t_ready_us`, `idd_ua`, the code reached and the core start time) |
+| `make test` | The tests of the project's own measures and records |
+| `make mismatch` | 100 mismatch samples of `wake_fast` at each corner, recorded in `doc/mismatch.md` (about 8 minutes on 8 cores) |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
+| `make pictures` | The pictures of the drawn blocks in `doc/layout/` |
 
-    make wake
-
-The tests of the project's own measures:
-
-    make test
+The comparator offset and the trim array's gate load can also be run by hand, for example
+`signoff sim signoff/maiden_bias.toml comparator_offset --corner tt --samples 30`.
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, prints `signoff/pending` and fails unless each run ends `SIGNOFF PASS` or `SIGNOFF OPEN`.
@@ -103,10 +145,13 @@ crossing at the latest clock phase.
 
 | Path | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block, and the top level `maiden_bias` |
+| `cells/` | One hand-written SPICE subcircuit a block, and the top level (`maiden_bias_analog` with every analog block, `maiden_bias` with the trim search as well) |
+| `layout/` | One Magic script a drawn block (mb_core, mb_startup, mb_mirror) |
 | `rtl/` | `mb_sar` and its co-simulation top `mb_sar_cosim` (one input and one output vector for d_cosim) |
-| `benches/` | ngspice decks of the signoff benches and the bench parts they share |
+| `benches/` | ngspice decks of the signoff benches, the bench parts they share, and the configuration of the crossings |
 | `tools/figures.py` | Figures of the benches, from the waveforms that their decks write |
+| `tools/records.py` | The generator of `doc/mismatch.md` and `doc/crossings.md` |
+| `tools/render_layout.py` | The layout pictures, from the built GDS |
 | `tests/` | Tests of the measures, planted faults (`tests/faults`) and test inputs (`tests/cases`) |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `signoff/` | Sign-off configurations (`maiden_bias` and one for each drawn block), the locked limits and the pending list |
+| `doc/` | Design review table, design notes, the mismatch and crossings records and the layout pictures |
