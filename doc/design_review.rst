@@ -53,8 +53,8 @@ figure.
        least 16 um2. A thermometer-coded top was not taken, because the specification names a binary-weighted
        trim mirror. In simulation the StrongARM latch behind the preamp dominated the offset, so its devices
        were enlarged as well (design note "Comparator offset from the StrongARM latch").
-     - ``iout_trimmed_mismatch``, ten samples at each corner. ``comparator_offset`` records the comparator
-       offset alone and is run by hand (``signoff sim signoff/maiden_bias.toml comparator_offset --samples 10``).
+     - ``iout_trimmed_mismatch``, ten samples at each corner, ``iout_mismatch_3sigma`` and
+       ``comparator_offset_sigma``, 30 samples at each corner.
    * - ss_cold wake on the 20 ns ramp. A 60 nA pull-up needs 270 to 330 um of stack, whose RC delay at
        ss_cold is 9 to 13 us, so the core is live only after the first decision and a core 15% low turns a
        code of 200 into 224.
