@@ -13,19 +13,7 @@ vout iout 0 0.6
 * Each device kind of the fold has a bench copy of one finger, whose gate, drain and source are held at the
 * voltages of the labelled nets of mb_mirror by voltage-controlled sources. The copies draw nothing from the
 * mirror, so their vds and vdsat are those of the drawn fingers, also on the extracted netlist.
-.subckt fold_copy_n d g s width=1 length=1
-ed dc 0 d 0 1
-eg gc 0 g 0 1
-es sc 0 s 0 1
-xm dc gc sc 0 sky130_fd_pr__nfet_01v8_lvt w={width} l={length} ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
-.ends fold_copy_n
-.subckt fold_copy_p d g s b width=1 length=1
-ed dc 0 d 0 1
-eg gc 0 g 0 1
-es sc 0 s 0 1
-eb bc 0 b 0 1
-xm dc gc sc bc sky130_fd_pr__pfet_01v8_lvt w={width} l={length} ad={0.29*width} as={0.29*width} pd={2*width+0.58} ps={2*width+0.58}
-.ends fold_copy_p
+.include fold_copies.spice
 xndiode itrim itrim 0 fold_copy_n width=4 length=2
 xnmirror xdut.fold itrim 0 fold_copy_n width=4 length=2
 xncas xdut.pgate xdut.nbias xdut.fold fold_copy_n width=16 length=2
