@@ -1,9 +1,11 @@
-Maiden-bias core alone from its live operating point, 40 pF on vbp for the trim array gates
+Maiden-bias core alone from its live operating point, with the trim array gates as load
 * The operating point of a self-biased core converges to its live state, which is what this bench wants: it
 * measures the untrimmed current. Start-up from a supply ramp is shown by core_ramp with mb_startup.
 vsup vdd 0 {vdd}
 xcore vdd 0 vbp vcp vgn vgn mb_core
-cload vbp 0 40p
+* trim array gates at code 128 (trim_gate_load)
+cload_vbp vbp 0 20p
+cload_vcp vcp 0 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns
 ecore_copy core_copy_top 0 xcore.ns 0 1
