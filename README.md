@@ -71,7 +71,8 @@ being `trim_step_settling` at 0.244 step at ff with high R and C (`doc/crossings
 One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.9 s of CPU time in ngspice, and
 `wake_slow` 15.8 s, measured by rerunning the decks of that signoff run under `time` on one core. The signoff run of
 `signoff/maiden_bias.toml` took 7.0 minutes on 8 cores (50 CPU minutes), planted faults included, and each of
-the three drawn blocks' configurations under a minute.
+the three drawn blocks' configurations under a minute. The last whole `.ci/run`, in a fresh clone with an empty
+HOME, took 8.0 minutes on 8 cores (53 CPU minutes).
 
 ## Drawn blocks
 
