@@ -8,9 +8,9 @@ cload_vbp vbp 0 20p
 cload_vcp vcp 0 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns
-ecore_copy core_copy_top 0 xcore.ns 0 1
+.include copies.spice
+xcore_copy xcore.ns core_copy_top core_copy core_resistor_copy
 vcore_copy core_copy_top core_copy 0
-xcore_copy core_copy 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
 
 .control
 save i(vcore_copy) i(vsup)

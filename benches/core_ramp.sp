@@ -13,11 +13,11 @@ cload_vcp vcp 0 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns by a
 * voltage-controlled source. The copy draws nothing from the core, and ns is a labelled net of the layout.
-ecore_copy core_copy_top 0 xcore.ns 0 1
+.include copies.spice
+xcore_copy xcore.ns core_copy_top core_copy core_resistor_copy
 vcore_copy core_copy_top core_copy 0
-xcore_copy core_copy 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
 
-* Gear integration, because trapezoidal integration rings by about 2% from step to step on the current through vit
+* Gear integration, because trapezoidal integration rings by about 2% from step to step on the branch currents
 .option method=gear
 
 .control

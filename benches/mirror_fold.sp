@@ -13,7 +13,7 @@ vout iout 0 0.6
 * Each device kind of the fold has a bench copy of one finger, whose gate, drain and source are held at the
 * voltages of the labelled nets of mb_mirror by voltage-controlled sources. The copies draw nothing from the
 * mirror, so their vds and vdsat are those of the drawn fingers, also on the extracted netlist.
-.include fold_copies.spice
+.include copies.spice
 xndiode itrim itrim 0 fold_copy_n width=4 length=2
 xnmirror xdut.fold itrim 0 fold_copy_n width=4 length=2
 xncas xdut.pgate xdut.nbias xdut.fold fold_copy_n width=16 length=2

@@ -6,7 +6,7 @@ vst vdd vdd_st 0
 xdut vdd_st 0 vgn vbp mb_startup
 
 ivgn 0 vgn pwl(0 0 30u 0 30.1u 7u)
-xdiode vgn vgn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiode vgn vgn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the size of the core diode xm1
 
 vvbp vbp_source 0 {vdd-0.7}
 rvbp vbp_source vbp 10k

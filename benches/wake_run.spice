@@ -13,9 +13,9 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 * Core branch current, from a bench copy of the core resistor held at the voltage of xdut.xanalog.xcore.ns by a
 * voltage-controlled source. The copy draws nothing from the core, and ns is a labelled net of the layout.
 * Under mismatch the copy keeps its own draw, so core_ua is then nominal, while the start time is exact.
-ecore_copy core_copy_top 0 xdut.xanalog.xcore.ns 0 1
+.include copies.spice
+xcore_copy xdut.xanalog.xcore.ns core_copy_top core_copy core_resistor_copy
 vcore_copy core_copy_top core_copy 0
-xcore_copy core_copy 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
 
 .control
 save time v(done) v(rsense) i(vout) i(vsupply) i(vcore_copy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)

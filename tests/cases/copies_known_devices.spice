@@ -1,6 +1,6 @@
 * Kit devices at fixed terminal voltages beside their bench copies, for the copies of mirror_fold.sp and the core
 * resistor copy of the core benches. Each copy must give the vds, vdsat and current of the device it copies.
-.include ../../benches/fold_copies.spice
+.include ../../benches/copies.spice
 
 vdd vdd 0 1.8
 vng ng 0 {vgate}
@@ -16,9 +16,8 @@ xp_copy pd pg vdd vdd fold_copy_p width=10 length=6.66
 vns ns 0 0.065
 vres ns nres 0
 xres nres 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
-ecore_copy core_copy_top 0 ns 0 1
+xcore_copy ns core_copy_top core_copy core_resistor_copy
 vcore_copy core_copy_top core_copy 0
-xcore_copy core_copy 0 0 sky130_fd_pr__res_high_po_1p41 l=26.7
 
 .control
 op
