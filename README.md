@@ -72,7 +72,7 @@ One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 
 `wake_slow` 15.8 s, measured by rerunning the decks of that signoff run under `time` on one core. The signoff run of
 `signoff/maiden_bias.toml` took 7.0 minutes on 8 cores (50 CPU minutes), planted faults included, and each of
 the three drawn blocks' configurations under a minute. The last whole `.ci/run`, in a fresh clone with an empty
-HOME, took 8.0 minutes on 8 cores (53 CPU minutes).
+HOME beside the specification's shared folder, took 7.8 minutes on 8 cores.
 
 ## Drawn blocks
 
