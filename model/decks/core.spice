@@ -1,0 +1,30 @@
+* Core block alone for the model fit, started by a bench copy of the start-up
+* The copy is the start-up's equations built from its fitted values, the pull-up current i_pullup into the start
+* node capacitance c_start, with copies of the start-up's discharge and injector devices. It switches on at
+* 3 us, once the core has settled dead after the 20 ns supply ramp.
+vsup vdd 0 pwl(0 0 20n {vdd})
+xcore vdd 0 vbp vcp vgn vgn mb_core
+
+* Trim array gates at code 128 (trim_gate_load), returned to vdd as the array's PMOS gates are
+cload_vbp vbp vdd 20p
+cload_vcp vcp vdd 1.5p
+
+* Start-up copy
+ipull 0 st_copy pwl(0 0 3u 0 3.001u {i_pullup})
+cstart st_copy 0 {c_start}
+xdischarge st_copy vgn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinjector vbp st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.include ../../benches/copies.spice
+xcore_copy xcore.ns core_copy_top core_copy core_resistor_copy
+vcore_copy core_copy_top core_copy 0
+
+.option method=gear
+
+.control
+save i(vcore_copy) v(st_copy) i(vsup)
+tran 5n 20u
+set wr_singlescale
+set wr_vecnames
+wrdata core.txt i(vcore_copy) v(st_copy) i(vsup)
+.endc

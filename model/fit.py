@@ -1,0 +1,207 @@
+"""Fit of the Maiden-bias real-number model from runs of its blocks, and the model's own wake figures."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from figures import (BadWaveform, CORE_BAND, FINAL_WINDOW, average, column, first_rise,  # noqa: E402
+                     first_within, interpolate)
+
+# Start-up run: dead core until 20 us, live from then; the pull-up is read at the corner supply over 35 to 40 us
+# and 0.2 V below it over 50 to 55 us. The injector fires the core once it sinks INJECT_CURRENT.
+INJECT_CURRENT = 1e-6
+PULLUP_HIGH = (35e-6, 40e-6)
+PULLUP_LOW = (50e-6, 55e-6)
+PULLUP_STEP = 0.2
+# Core run: the final current over the last 5 us
+CORE_WINDOW = 5e-6
+# Trim run: code 128 over 5 to 10 us, done high over 15 to 20 us
+TRIM_CODE = (5e-6, 10e-6)
+TRIM_DONE = (15e-6, 20e-6)
+# Mirror run: the input sits at MIRROR_CURRENT, where a calibrated output of 10 uA puts it, and steps up by 5% at
+# 10 us; levels over 5 to 10 us and 15 to 20 us
+MIRROR_CURRENT = 2.5e-6
+MIRROR_STEP_AT = 10e-6
+MIRROR_STEP = 0.05
+MIRROR_BEFORE = (5e-6, 10e-6)
+MIRROR_AFTER = (15e-6, 20e-6)
+SENSE_RESISTOR = 60e3
+SENSE_CAPACITOR = 3e-12
+
+
+def fit_startup(columns, vdd):
+    """Pull-up current and its supply law, start node capacitance, stack delay and injector threshold."""
+    time = column(columns, "time")
+    supply = column(columns, "v(vdd)")
+    start = column(columns, "v(xstart.st)")
+    inject = [-value for value in column(columns, "i(vvbp)")]
+    pullup = column(columns, "i(vst)")
+
+    high = average(time, pullup, *PULLUP_HIGH)
+    low = average(time, pullup, *PULLUP_LOW)
+    if not 0 < low < high:
+        raise BadWaveform(f"the pull-up current does not fall with the supply ({high:.4g} A, then {low:.4g} A)")
+    ratio = math.sqrt(high / low)
+    v_pullup = (ratio * (vdd - PULLUP_STEP) - vdd) / (ratio - 1)
+
+    fired = first_rise(time, inject, INJECT_CURRENT, 0.0)
+    if fired is None or fired > PULLUP_HIGH[0]:
+        raise BadWaveform("the injector never sank its firing current while the core was dead")
+    v_inject = interpolate(time, start, fired)
+
+    # The start node's own capacitance, from its slope through the upper half of the threshold
+    half = max(t for t, v in zip(time, start) if t < fired and v < v_inject / 2)
+    slope = (v_inject - interpolate(time, start, half)) / (fired - half)
+    c_start = high / slope
+
+    powered = first_rise(time, supply, v_pullup, 0.0)
+    if powered is None:
+        raise BadWaveform("the supply never reached the pull-up's threshold")
+    t_stack = fired - powered - c_start * v_inject / high
+    if t_stack < 0:
+        raise BadWaveform(f"the start node fired {-t_stack:.4g} s before its own charge could take it there")
+    return {"I_PULLUP": high, "VDD_FIT": vdd, "V_PULLUP": v_pullup, "T_STACK": t_stack, "C_START": c_start,
+            "V_INJECT": v_inject}
+
+
+def fit_core(columns, v_inject):
+    """Core current, and the delay and time constant of its rise after the injector fires."""
+    time = column(columns, "time")
+    core = column(columns, "i(vcore_copy)")
+    start = column(columns, "v(st_copy)")
+    final = average(time, core, time[-1] - CORE_WINDOW, time[-1])
+    if final <= 0:
+        raise BadWaveform(f"the core carries no current ({final:.4g} A)")
+    fired = first_rise(time, start, v_inject, 0.0)
+    if fired is None:
+        raise BadWaveform("the start node copy never reached the injector threshold")
+    half = first_rise(time, core, final / 2, fired)
+    settled = first_within(time, core, final, CORE_BAND, half if half is not None else fired)
+    if half is None or settled is None:
+        raise BadWaveform("the core never rose to its final current after the injector fired")
+    tau = (settled - half) / math.log(0.5 / CORE_BAND)
+    return {"I_CORE": final, "T_CORE_DELAY": half - fired - tau * math.log(2), "TAU_CORE": tau}
+
+
+def fit_trim(columns):
+    """Trim current at code 128 over the core current, and the half-unit cell in LSBs."""
+    time = column(columns, "time")
+    core = average(time, column(columns, "i(vcore_copy)"), *TRIM_CODE)
+    trim = column(columns, "i(vitrim)")
+    at_code = average(time, trim, *TRIM_CODE)
+    with_done = average(time, trim, *TRIM_DONE)
+    if core <= 0 or at_code <= 0:
+        raise BadWaveform(f"the trim run carries no current (core {core:.4g} A, trim {at_code:.4g} A)")
+    return {"TRIM_GAIN": at_code / core, "HALF_UNIT": (with_done - at_code) / (at_code / 128)}
+
+
+def step_time(time, values, before, after, fraction):
+    """Time after the mirror's input step at which values pass the given fraction of their step."""
+    level = before + fraction * (after - before)
+    if after > before:
+        return first_rise(time, values, level, MIRROR_STEP_AT)
+    return first_rise(time, [-v for v in values], -level, MIRROR_STEP_AT)
+
+
+def two_pole_time(tau_1, tau_2, fraction):
+    """Time at which the step response of two real poles reaches fraction, by bisection."""
+    def response(t):
+        if abs(tau_1 - tau_2) < 1e-3 * max(tau_1, tau_2):
+            tau = (tau_1 + tau_2) / 2
+            return 1 - (1 + t / tau) * math.exp(-t / tau)
+        return 1 - (tau_1 * math.exp(-t / tau_1) - tau_2 * math.exp(-t / tau_2)) / (tau_1 - tau_2)
+    low, high = 0.0, 50 * (tau_1 + tau_2)
+    for _ in range(100):
+        middle = (low + high) / 2
+        if response(middle) < fraction:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fit_mirror(columns, i_trim):
+    """Gains of the output and sense copies at i_trim, the power law of their current about it, the mirror's time
+    constant and its own capacitance on rsense."""
+    time = column(columns, "time")
+    output = column(columns, "i(vout)")
+    sense = column(columns, "v(rsense)")
+    out_before, out_after = average(time, output, *MIRROR_BEFORE), average(time, output, *MIRROR_AFTER)
+    sense_before, sense_after = average(time, sense, *MIRROR_BEFORE), average(time, sense, *MIRROR_AFTER)
+    if out_before <= 0 or sense_before <= 0 or out_after <= out_before or sense_after <= sense_before:
+        raise BadWaveform("the mirror does not follow its input step")
+
+    fraction = 1 - math.exp(-1)
+    out_time = step_time(time, output, out_before, out_after, fraction)
+    sense_time = step_time(time, sense, sense_before, sense_after, fraction)
+    if out_time is None or sense_time is None:
+        raise BadWaveform("the mirror never settled after its input step")
+    tau_mirror = out_time - MIRROR_STEP_AT
+    sense_delay = sense_time - MIRROR_STEP_AT
+    if sense_delay <= tau_mirror:
+        raise BadWaveform("the sense node answered faster than the mirror itself")
+
+    # The sense pole whose two-pole response with the mirror passes 63% at the measured time
+    low, high = 1e-12, 10 * sense_delay
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if two_pole_time(tau_mirror, middle, fraction) < sense_delay:
+            low = middle
+        else:
+            high = middle
+    c_own = math.sqrt(low * high) / SENSE_RESISTOR - SENSE_CAPACITOR
+    return {"OUT_GAIN": out_before / i_trim, "SENSE_GAIN": sense_before / SENSE_RESISTOR / i_trim,
+            "I_MIRROR_FIT": i_trim, "MIRROR_EXPONENT": math.log(out_after / out_before) / math.log(1 + MIRROR_STEP),
+            "TAU_MIRROR": tau_mirror, "C_SENSE_OWN": max(c_own, 0.0)}
+
+
+def read_offset(log):
+    """The comparator's offset in volts from the bisection's printout."""
+    text = Path(log).read_text() if Path(log).is_file() else None
+    if text is None:
+        raise BadWaveform(f"{log} is missing")
+    if "offset_out_of_range" in text:
+        raise BadWaveform("the comparator did not decide within 64 mV of vref")
+    found = re.findall(r"^offset_mv\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BadWaveform(f"{log} holds {len(found)} offset lines, not one")
+    try:
+        return {"OFFSET": float(found[0]) * 1e-3}
+    except ValueError:
+        raise BadWaveform(f"{log}: the offset {found[0]!r} is not a number") from None
+
+
+def model_wake_figures(columns):
+    """Start-up time, start-up branch current, output and code of the model's wake, as the transistors' are read."""
+    time = column(columns, "time")
+    crossing = column(columns, "crossing_s")[0]
+    core = column(columns, "i_core")
+    done = first_rise(time, column(columns, "done"), 0.5, crossing)
+    if done is None or done > time[-1] - FINAL_WINDOW:
+        raise BadWaveform("the model's search never finished in time to read its final current")
+    core_final = average(time, core, done - FINAL_WINDOW, done)
+    start = first_within(time, core, core_final, CORE_BAND, crossing) if core_final > 0 else None
+    if start is None:
+        raise BadWaveform("the model's core never came within its band of its final current")
+    end = time[-1]
+    return {
+        "core_start_us": (start - crossing) * 1e6,
+        "i_startup_na": average(time, column(columns, "i_startup"), end - FINAL_WINDOW, end) * 1e9,
+        "iout_ua": average(time, column(columns, "iout"), end - FINAL_WINDOW, end) * 1e6,
+        "code": column(columns, "code")[-1],
+        "t_done_us": (done - crossing) * 1e6,
+    }
+
+
+def startup_error_pct(model_us, transistor_us):
+    """Model start-up time against the transistors', in percent of the transistors'."""
+    if not transistor_us > 0:
+        raise BadWaveform(f"the transistors' start-up time {transistor_us!r} is not positive")
+    return 100 * (model_us - transistor_us) / transistor_us
+
+
+def defparams(parameters, instance):
+    """Verilog defparam lines that set the model's fitted values."""
+    return "".join(f"defparam {instance}.{name} = {value:.6e};\n" for name, value in sorted(parameters.items()))

@@ -1,0 +1,131 @@
+// Real-number model of Maiden-bias for chip simulation. Each analog block is its own short equation, with
+// values that model/fit.py takes from runs of that block alone, and the trim search is the mb_sar RTL itself.
+// The analog states advance in fixed steps of STEP_NS; the comparator decides on the falling clock edge as
+// the StrongARM does.
+
+`timescale 1ns / 1ps
+
+module maiden_bias_model #(
+    // The defaults are the fit at tt from the drawn blocks' extracted netlists (model_startup).
+
+    // Start-up
+    parameter real I_PULLUP        = 4.861e-8,   // A, pull-up current at VDD_FIT once the core is live
+    parameter real VDD_FIT         = 1.8,        // V
+    parameter real V_PULLUP        = 0.9061,     // V, supply at which the pull-up stack starts to conduct
+    parameter real T_STACK         = 3.059e-6,   // s, the stack charging its own channel before st moves
+    parameter real C_START         = 2.802e-14,  // F, start node
+    parameter real V_INJECT        = 0.6131,     // V, start node level at which the injector fires the core
+
+    // Core
+    parameter real I_CORE          = 1.001e-5,   // A
+    parameter real T_CORE_DELAY    = 1.082e-6,   // s, from the injector firing to the core's rise
+    parameter real TAU_CORE        = 2.791e-7,   // s
+
+    // Trim array and mirrors
+    parameter real TRIM_GAIN       = 0.2482,     // trim current at code 128 over the core current
+    parameter real HALF_UNIT       = 0.5122,     // LSBs that the half-unit cell adds once done is high
+    parameter real OUT_GAIN        = 4.025,      // iout over the trim current, at I_MIRROR_FIT
+    parameter real SENSE_GAIN      = 4.025,      // rsense current over the trim current, at I_MIRROR_FIT
+    parameter real I_MIRROR_FIT    = 2.5e-6,     // A, trim current of a calibrated output
+    parameter real MIRROR_EXPONENT = 1.173,      // power law of the copies' current about I_MIRROR_FIT
+    parameter real TAU_MIRROR      = 8.732e-8,   // s
+    parameter real C_SENSE_OWN     = 0.0,        // F, the mirror's own capacitance on rsense
+
+    // Comparator
+    parameter real OFFSET          = 3.125e-5,   // V, sense minus vref at which the decision turns high
+
+    // Environment and steps
+    parameter real R_SENSE         = 60e3,       // Ohm, precision resistor on rsense
+    parameter real C_SENSE         = 3e-12,      // F, pad, lead and resistor on rsense
+    parameter real STEP_NS         = 5.0,
+    parameter int unsigned WAIT_CYCLES = 10
+) (
+    input  real        vdd,
+    input  logic       clk,
+    input  logic       wake,
+    input  real        vref,
+    output real        rsense,     // V, sense node
+    output real        iout,       // A, sourced into the load
+    output logic       done,
+    output logic [7:0] code
+);
+
+  // Values a bench may move between runs, by hierarchical reference
+  real i_core_set = I_CORE;
+  real offset     = OFFSET;
+  real c_sense    = C_SENSE;
+
+  // States
+  logic cmp = 1'b0;
+  logic cmp_en;
+  logic live = 1'b0;
+  real  t_fire = 0.0;
+  real  stack_time = 0.0;
+  real  v_start = 0.0;
+  real  i_pullup = 0.0;
+  real  i_core = 0.0;
+  real  i_trim = 0.0;
+  real  i_sense = 0.0;
+
+  initial begin
+    rsense = 0.0;
+    iout   = 0.0;
+  end
+
+  function automatic real settle(input real value, input real target, input real tau, input real dt);
+    return target + (value - target) * $exp(-dt / tau);
+  endfunction
+
+  always #(STEP_NS) begin : analog_step
+    real now, dt, copy, sense_tau;
+    now = $realtime * 1e-9;
+    dt  = STEP_NS * 1e-9;
+
+    // Pull-up stack, a long-channel PMOS in saturation
+    i_pullup = vdd > V_PULLUP ? I_PULLUP * ((vdd - V_PULLUP) / (VDD_FIT - V_PULLUP)) ** 2 : 0.0;
+
+    // Start-up: the stack charges its channel, then the start node until the injector fires. Below the
+    // stack's threshold the model takes the core as dead.
+    if (vdd < V_PULLUP) begin
+      live       = 1'b0;
+      stack_time = 0.0;
+      v_start    = 0.0;
+    end else if (!live) begin
+      if (stack_time < T_STACK) stack_time = stack_time + dt;
+      else v_start = v_start + i_pullup * dt / C_START;
+      if (v_start >= V_INJECT) begin
+        live    = 1'b1;
+        t_fire  = now;
+        v_start = 0.0;
+      end
+    end
+
+    // Core: a first-order rise once the injector has fired
+    if (live && now > t_fire + T_CORE_DELAY)
+      i_core = i_core_set * (1.0 - $exp(-(now - t_fire - T_CORE_DELAY) / TAU_CORE));
+    else
+      i_core = 0.0;
+
+    // Trim array, code/128 of the core current, and the two mirror copies
+    i_trim    = i_core * TRIM_GAIN * (real'(code) + (done ? HALF_UNIT : 0.0)) / 128.0;
+    copy      = i_trim > 0.0 ? I_MIRROR_FIT * (i_trim / I_MIRROR_FIT) ** MIRROR_EXPONENT : 0.0;
+    iout      = settle(iout, OUT_GAIN * copy, TAU_MIRROR, dt);
+    i_sense   = settle(i_sense, SENSE_GAIN * copy, TAU_MIRROR, dt);
+    sense_tau = R_SENSE * (c_sense + C_SENSE_OWN);
+    rsense    = settle(rsense, i_sense * R_SENSE, sense_tau, dt);
+  end
+
+  // Comparator: high when the sense node is above vref by more than the offset
+  always @(negedge clk)
+    if (cmp_en) cmp <= (rsense - vref) > offset;
+
+  mb_sar #(.WAIT_CYCLES(WAIT_CYCLES)) sar (
+      .clk   (clk),
+      .wake  (wake),
+      .cmp   (cmp),
+      .code  (code),
+      .done  (done),
+      .cmp_en(cmp_en)
+  );
+
+endmodule
