@@ -29,11 +29,9 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
     fail "flow failed, see $work/make.log"
 fi
 
-# Routing violations
-drc=$reports/5_route_drc.rpt
-[[ -f $drc ]] || fail "missing $drc"
-route_violations=$(grep -c '^violation type' "$drc" || true)
-[[ $route_violations =~ ^[0-9]+$ ]] || fail "can't read $drc"
+# Violations after routing, DRC and antenna
+route_violations=$(python3 "$root/flow/reports.py" violations "$reports/5_route_drc.rpt" \
+    "$work/logs/sky130hd/mb_sar/base/5_2_route.log") || fail "can't read the routing reports"
 
 # Derated slack, one corner at a time
 for file in 6_final.odb 6_final.spef; do
@@ -48,10 +46,7 @@ corner_slack() {
         tail -n 20 "$log" >&2
         fail "slack at the $corner corner failed, see $log"
     fi
-    local value
-    value=$(sed -n 's/^slack_ns = \(-\?[0-9][0-9.]*\)$/\1/p' "$log")
-    [[ -n $value ]] || fail "no slack in $log"
-    echo "$value"
+    python3 "$root/flow/reports.py" slack "$log" || fail "can't read the slack in $log"
 }
 
 slack_slow=$(corner_slack slow "$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib")

@@ -35,4 +35,3 @@ check_setup -verbose
 
 puts [format "setup_ns = %.3f" $setup]
 puts [format "hold_ns = %.3f" $hold]
-puts [format "slack_ns = %.3f" [expr {min($setup, $hold)}]]

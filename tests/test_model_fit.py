@@ -1,0 +1,242 @@
+"""Fit of the real-number model and its figures, on waveforms with known answers."""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tools"))
+import fit  # noqa: E402
+import model_startup  # noqa: E402
+from figures import BadWaveform, read_waveforms  # noqa: E402
+
+
+def grid(end, step):
+    return [index * step for index in range(int(round(end / step)) + 1)]
+
+
+# Start-up run: 20 ns ramp to 1.8 V; the stack's channel charges for 3 us after the supply passes V_PULLUP,
+# then st rises at I/C; the injector sinks 1 uA at 0.6 V and ten times more every 80 mV.
+STARTUP = {"I_PULLUP": 50e-9, "V_PULLUP": 0.9, "T_STACK": 3e-6, "C_START": 25e-15, "V_INJECT": 0.6}
+
+
+def startup_columns(pullup=50e-9, v_pullup=0.9, t_stack=3e-6, c_start=25e-15, low_ratio=None):
+    vdd = 1.8
+    time = grid(55e-6, 5e-9)
+    supply, start, inject, current = [], [], [], []
+    powered = 20e-9 * v_pullup / vdd
+    low = pullup * ((vdd - 0.2 - v_pullup) / (vdd - v_pullup)) ** 2 if low_ratio is None else pullup * low_ratio
+    for t in time:
+        level = min(vdd, vdd * t / 20e-9) if t < 40e-6 else vdd - 0.2 * min(1, (t - 40e-6) / 5e-6)
+        supply.append(level)
+        node = max(0.0, (t - powered - t_stack) * pullup / c_start) if t < 20e-6 else 0.0
+        node = min(node, 1.5)
+        start.append(node)
+        inject.append(-1e-6 * 10 ** ((node - 0.6) / 0.08))
+        current.append(low if t > 45e-6 else pullup)
+    return {"time": time, "v(vdd)": supply, "v(xstart.st)": start, "i(vvbp)": inject, "i(vst)": current}
+
+
+def test_startup_fit_known_answer():
+    values = fit.fit_startup(startup_columns(), 1.8)
+    assert values["I_PULLUP"] == pytest.approx(50e-9, rel=1e-3)
+    assert values["V_PULLUP"] == pytest.approx(0.9, abs=2e-3)
+    assert values["V_INJECT"] == pytest.approx(0.6, abs=2e-3)
+    assert values["C_START"] == pytest.approx(25e-15, rel=0.02)
+    assert values["T_STACK"] == pytest.approx(3e-6, rel=0.02)
+
+
+def test_startup_fit_follows_its_inputs():
+    values = fit.fit_startup(startup_columns(pullup=100e-9, c_start=50e-15, t_stack=1.5e-6), 1.8)
+    assert values["I_PULLUP"] == pytest.approx(100e-9, rel=1e-3)
+    assert values["C_START"] == pytest.approx(50e-15, rel=0.02)
+    assert values["T_STACK"] == pytest.approx(1.5e-6, rel=0.03)
+
+
+def test_startup_fit_rejects_a_pullup_that_rises_with_falling_supply():
+    with pytest.raises(BadWaveform):
+        fit.fit_startup(startup_columns(low_ratio=1.2), 1.8)
+
+
+def test_startup_fit_rejects_a_missing_waveform():
+    columns = startup_columns()
+    del columns["i(vvbp)"]
+    with pytest.raises(BadWaveform):
+        fit.fit_startup(columns, 1.8)
+
+
+def core_columns(final=10e-6, delay=1e-6, tau=0.3e-6, fire=3.5e-6):
+    time = grid(20e-6, 5e-9)
+    start, core = [], []
+    for t in time:
+        start.append(min(1.5, max(0.0, (t - 3e-6) * 0.6 / (fire - 3e-6))))
+        rise = t - fire - delay
+        core.append(final * (1 - math.exp(-rise / tau)) if rise > 0 else 0.0)
+    return {"time": time, "v(st_copy)": start, "i(vcore_copy)": core}
+
+
+def test_core_fit_known_answer():
+    values = fit.fit_core(core_columns(), 0.6)
+    assert values["I_CORE"] == pytest.approx(10e-6, rel=1e-3)
+    assert values["TAU_CORE"] == pytest.approx(0.3e-6, rel=0.03)
+    assert values["T_CORE_DELAY"] == pytest.approx(1e-6, abs=0.02e-6)
+
+
+def test_core_fit_tells_delay_from_time_constant():
+    values = fit.fit_core(core_columns(delay=0.3e-6, tau=0.6e-6), 0.6)
+    assert values["TAU_CORE"] == pytest.approx(0.6e-6, rel=0.03)
+    assert values["T_CORE_DELAY"] == pytest.approx(0.3e-6, abs=0.03e-6)
+
+
+def test_core_fit_rejects_a_dead_core():
+    with pytest.raises(BadWaveform):
+        fit.fit_core(core_columns(final=0.0), 0.6)
+
+
+def test_trim_fit_known_answer():
+    time = grid(20e-6, 10e-9)
+    core = [10e-6] * len(time)
+    trim = [2.5e-6 if t < 10e-6 else 2.5e-6 * (1 + 0.5 / 128) for t in time]
+    values = fit.fit_trim({"time": time, "i(vcore_copy)": core, "i(vitrim)": trim})
+    assert values["TRIM_GAIN"] == pytest.approx(0.25, rel=1e-4)
+    assert values["HALF_UNIT"] == pytest.approx(0.5, abs=0.01)
+
+
+def mirror_columns(gain=4.0, exponent=1.2, tau_mirror=80e-9, c_own=0.5e-12, i_trim=2.5e-6):
+    time = grid(20e-6, 1e-9)
+    before = gain * i_trim
+    after = before * 1.05 ** exponent
+    tau_sense = 60e3 * (3e-12 + c_own)
+    output, sense = [], []
+    for t in time:
+        if t <= 10e-6:
+            output.append(before)
+            sense.append(before * 60e3)
+            continue
+        s = t - 10e-6
+        output.append(before + (after - before) * (1 - math.exp(-s / tau_mirror)))
+        two_pole = 1 - (tau_mirror * math.exp(-s / tau_mirror) - tau_sense * math.exp(-s / tau_sense)) / (tau_mirror - tau_sense)
+        sense.append((before + (after - before) * two_pole) * 60e3)
+    return {"time": time, "i(vout)": output, "v(rsense)": sense}
+
+
+def test_mirror_fit_known_answer():
+    values = fit.fit_mirror(mirror_columns(), 2.5e-6)
+    assert values["OUT_GAIN"] == pytest.approx(4.0, rel=1e-4)
+    assert values["SENSE_GAIN"] == pytest.approx(4.0, rel=1e-4)
+    assert values["MIRROR_EXPONENT"] == pytest.approx(1.2, rel=1e-3)
+    assert values["TAU_MIRROR"] == pytest.approx(80e-9, rel=0.02)
+    assert values["C_SENSE_OWN"] == pytest.approx(0.5e-12, abs=0.05e-12)
+
+
+def test_mirror_fit_rejects_a_mirror_that_does_not_follow():
+    columns = mirror_columns()
+    columns["i(vout)"] = [columns["i(vout)"][0]] * len(columns["time"])
+    with pytest.raises(BadWaveform):
+        fit.fit_mirror(columns, 2.5e-6)
+
+
+@pytest.mark.parametrize("text, volts", [("offset_mv = 1.25\n", 1.25e-3), ("offset_mv = -0.5\n", -0.5e-3)])
+def test_offset_read_with_its_sign(tmp_path, text, volts):
+    log = tmp_path / "comparator.log"
+    log.write_text("Note: a line before\n" + text)
+    assert fit.read_offset(log)["OFFSET"] == pytest.approx(volts)
+
+
+@pytest.mark.parametrize("text", ["", "offset_mv = 1.0\noffset_mv = 2.0\n", "offset_mv = nothing\n",
+                                  "offset_out_of_range: the decision did not turn within 64 mV of vref\n"])
+def test_offset_rejects_a_bad_log(tmp_path, text):
+    log = tmp_path / "comparator.log"
+    log.write_text(text)
+    with pytest.raises(BadWaveform):
+        fit.read_offset(log)
+
+
+def test_offset_rejects_a_missing_log(tmp_path):
+    with pytest.raises(BadWaveform):
+        fit.read_offset(tmp_path / "absent.log")
+
+
+def model_wake(start=6e-6, done=27e-6, end=34e-6, pullup=50e-9):
+    time = grid(end, 5e-9)
+    crossing = 18e-9
+    core = [10e-6 * (1 - math.exp(-(t - start + 6.2146 * 0.3e-6) / 0.3e-6)) if t > start - 6.2146 * 0.3e-6 else 0.0
+            for t in time]
+    return {"time": time, "crossing_s": [crossing] * len(time), "i_core": core, "i_startup": [pullup] * len(time),
+            "done": [1.0 if t >= done else 0.0 for t in time], "iout": [10e-6] * len(time),
+            "code": [128.0] * len(time), "rsense": [0.6] * len(time)}
+
+
+def test_model_wake_figures_known_answer():
+    figures = fit.model_wake_figures(model_wake())
+    assert figures["core_start_us"] == pytest.approx(6.0 - 0.018, abs=0.02)
+    assert figures["i_startup_na"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["t_done_us"] == pytest.approx(27.0 - 0.018, abs=0.01)
+    assert figures["code"] == 128
+
+
+def test_model_wake_figures_rejects_a_search_that_never_ends():
+    with pytest.raises(BadWaveform):
+        fit.model_wake_figures(model_wake(done=40e-6))
+
+
+@pytest.mark.parametrize("model, transistors, error", [(5.0, 6.25, -20.0), (7.5, 6.25, 20.0), (6.25, 5.0, 25.0)])
+def test_startup_error_sign_and_scale(model, transistors, error):
+    assert fit.startup_error_pct(model, transistors) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("transistors", [0.0, -1.0, float("nan")])
+def test_startup_error_rejects_a_bad_reference(transistors):
+    with pytest.raises(BadWaveform):
+        fit.startup_error_pct(5.0, transistors)
+
+
+def test_defparams_name_every_value():
+    text = fit.defparams({"I_CORE": 1e-5, "C_START": 2.5e-14}, "dut")
+    assert text == "defparam dut.C_START = 2.500000e-14;\ndefparam dut.I_CORE = 1.000000e-05;\n"
+
+
+def test_flatten_inlines_relative_includes_and_sets_root(tmp_path):
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "parts" / "inner.spice").write_text("r1 a b 1k\n.model m d_cosim simulation=\"$ROOT/x.so\"\n")
+    (tmp_path / "deck.spice").write_text("* top\n.include parts/inner.spice\n.include /abs/path.spice\n")
+    text = model_startup.flatten(tmp_path / "deck.spice")
+    assert "r1 a b 1k" in text
+    assert f'simulation="{model_startup.ROOT}/x.so"' in text
+    assert ".include /abs/path.spice" in text
+
+
+def test_flatten_fails_on_a_missing_include(tmp_path):
+    (tmp_path / "deck.spice").write_text(".include absent.spice\n")
+    with pytest.raises(FileNotFoundError):
+        model_startup.flatten(tmp_path / "deck.spice")
+
+
+def run_model_wake(tmp_path, parameters):
+    (tmp_path / "model_params.vh").write_text(fit.defparams(parameters, "dut"))
+    compiled = tmp_path / "wake.vvp"
+    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{tmp_path}", "-o", str(compiled),
+                    *map(str, model_startup.RTL)], check=True)
+    subprocess.run(["vvp", "-n", str(compiled)], check=True, cwd=tmp_path, stdout=subprocess.DEVNULL)
+    return fit.model_wake_figures(read_waveforms(tmp_path / "model_wake.txt"))
+
+
+def test_model_starts_as_its_equations_say(tmp_path):
+    # Stack delay, then C V / I on the start node, then the core's delay and its rise into the 0.2% band
+    parameters = {"I_PULLUP": 40e-9, "V_PULLUP": 0.9, "T_STACK": 2e-6, "C_START": 20e-15, "V_INJECT": 0.6,
+                  "T_CORE_DELAY": 1e-6, "TAU_CORE": 0.3e-6}
+    expected = 2e-6 + 20e-15 * 0.6 / 40e-9 + 1e-6 + 0.3e-6 * math.log(1 / 0.002)
+    figures = run_model_wake(tmp_path, parameters)
+    assert figures["core_start_us"] == pytest.approx(expected * 1e6, abs=0.03)
+    assert figures["i_startup_na"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_model_pullup_follows_its_square_law(tmp_path):
+    # At VDD_FIT the pull-up is I_PULLUP; the wake bench runs at 1.8 V, so a fit at 1.62 V scales it up
+    parameters = {"I_PULLUP": 40e-9, "V_PULLUP": 0.9, "VDD_FIT": 1.62}
+    figures = run_model_wake(tmp_path, parameters)
+    assert figures["i_startup_na"] == pytest.approx(40.0 * ((1.8 - 0.9) / (1.62 - 0.9)) ** 2, rel=1e-3)
