@@ -1,0 +1,347 @@
+// Self-checking bench of the trim search, with mb_sar inside the real-number model of Maiden-bias.
+
+`timescale 1ns / 1ps
+
+module sar_bench;
+
+  parameter real VDD      = 1.8;
+  parameter real RAMP_NS  = 20.0;
+  parameter real VREF     = 0.6;
+  parameter int unsigned WAIT_CYCLES = 10;
+  parameter int unsigned CYCLE_LIMIT = 2000;
+
+  localparam real PERIOD_NS   = 1000.0;
+  localparam real CROSSING_NS = RAMP_NS * 1.62 / VDD;
+  localparam real CLOCK_DELAY_NS = (CROSSING_NS - 5.0) - PERIOD_NS * $floor((CROSSING_NS - 5.0) / PERIOD_NS);
+  localparam real READY_LIMIT_US = 30.0;
+  localparam real SETTLE_NS = 5000.0;
+  localparam int  SAMPLES = 2048;
+
+  // done rises on the 27th rising clock edge after wake: 2 synchroniser edges, the edge at which the SAR
+  // leaves reset and loads 128 (it still sees wake_sync low on the second), WAIT_CYCLES + 1 = 11 for the first
+  // trial, 2 x 6 for bits 6..1 and 1 for bit 0, so 2 + 1 + 11 + 12 + 1.
+  localparam int DONE_EDGE = 2 + 1 + (WAIT_CYCLES + 1) + 2 * 6 + 1;
+
+  // cmp_en rises with the load of 128 and falls with done
+  localparam int ENABLE_EDGE = 3;
+
+  real  vdd = 0.0;
+  real  vref = VREF;
+  real  rsense, iout;
+  logic clk = 1'b0;
+  logic wake = 1'b0;
+  logic done;
+  logic [7:0] code;
+
+  maiden_bias_model #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
+      .vdd(vdd), .clk(clk), .wake(wake), .vref(vref),
+      .rsense(rsense), .iout(iout), .done(done), .code(code)
+  );
+
+  // Clock, 1 MHz, rising edges 5 ns before each crossing
+  initial begin
+    #(CLOCK_DELAY_NS);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2.0);
+      clk = 1'b0;
+      #(PERIOD_NS / 2.0);
+    end
+  end
+
+  // Results
+  int failures = 0;
+  int searches = 0;
+
+  task automatic fail(input string scenario, input string message);
+    failures++;
+    $display("FAIL %s: %s", scenario, message);
+  endtask
+
+  // Cycle watchdog
+  int edges = 0;
+
+  always @(posedge clk) begin
+    edges++;
+    if (edges >= CYCLE_LIMIT) begin
+      fail("watchdog", $sformatf("bench still running after %0d clock cycles", CYCLE_LIMIT));
+      $display("failures = %0d", failures);
+      $finish;
+    end
+  end
+
+  // Transitions of the outputs during one search
+  int done_rises, done_falls, enable_rises, enable_falls;
+  real done_time;
+
+  always @(posedge done) begin
+    done_rises++;
+    done_time = $realtime;
+  end
+  always @(negedge done) done_falls++;
+  always @(posedge dut.cmp_en) enable_rises++;
+  always @(negedge dut.cmp_en) enable_falls++;
+
+  // iout after done, one sample per model step, 1 ns after the model updates it
+  real sample_time[0:SAMPLES-1];
+  real sample_iout[0:SAMPLES-1];
+  int  sample_count = 0;
+  bit  sampling = 1'b0;
+
+  always @(posedge done) sample_count = 0;
+
+  initial begin
+    #1;
+    forever begin
+      if (sampling && done && sample_count < SAMPLES) begin
+        sample_time[sample_count] = $realtime;
+        sample_iout[sample_count] = iout;
+        sample_count++;
+      end
+      #(dut.STEP_NS);
+    end
+  end
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // iout against the trial code at every decision, while following is set
+  bit  following = 1'b0;
+  int  follow_misses = 0;
+  string follow_first;
+
+  always @(negedge clk)
+    if (following && dut.cmp_en) begin : follow_check
+      real ideal;
+      ideal = dut.OUT_GAIN * mirror_copy(trim_current(dut.i_core, code));
+      if (magnitude(iout - ideal) > 0.01 * ideal) begin
+        if (follow_misses == 0)
+          follow_first = $sformatf("iout %.4g uA at code %0d, ideal %.4g uA", iout * 1e6, code, ideal * 1e6);
+        follow_misses++;
+      end
+    end
+
+  // Trim arithmetic from the model's own equations
+  function automatic real mirror_copy(input real trim);
+    return trim > 0.0 ? dut.I_MIRROR_FIT * (trim / dut.I_MIRROR_FIT) ** dut.MIRROR_EXPONENT : 0.0;
+  endfunction
+
+  function automatic real trim_current(input real core, input real trial);
+    return core * dut.TRIM_GAIN * trial / 128.0;
+  endfunction
+
+  function automatic real settled_sense(input real core, input int trial);
+    return dut.SENSE_GAIN * mirror_copy(trim_current(core, trial)) * dut.R_SENSE;
+  endfunction
+
+  // Core current that puts the threshold halfway between the settled sense voltages of codes k and k + 1.
+  // The copies follow a power law, so we solve for the scale of sense = scale * code ** exponent.
+  function automatic real core_between(input int k, input real offset);
+    real exponent, scale;
+    exponent = dut.MIRROR_EXPONENT;
+    scale = 2.0 * (vref + offset) / (real'(k) ** exponent + real'(k + 1) ** exponent);
+    return dut.I_MIRROR_FIT * 128.0 / dut.TRIM_GAIN
+           * (scale / (dut.R_SENSE * dut.SENSE_GAIN * dut.I_MIRROR_FIT)) ** (1.0 / exponent);
+  endfunction
+
+  function automatic int expected_code(input real core, input real offset);
+    int best = 0;
+    for (int trial = 0; trial < 256; trial++)
+      if (settled_sense(core, trial) - vref <= offset) best = trial;
+    return best;
+  endfunction
+
+  // Supply and wake
+  task automatic power_down();
+    wake = 1'b0;
+    vdd  = 0.0;
+    repeat (3) @(posedge clk);
+  endtask
+
+  // Ramp so that the crossing comes 5 ns after a rising edge, and wake at the crossing
+  task automatic ramp_and_wake(output real crossing);
+    @(posedge clk);
+    #(PERIOD_NS - (CROSSING_NS - 5.0));
+    fork
+      for (int step = 1; step <= RAMP_NS; step++) begin
+        #1;
+        vdd = VDD * step / RAMP_NS;
+      end
+      begin
+        #(CROSSING_NS);
+        wake = 1'b1;
+        crossing = $realtime;
+      end
+    join
+  endtask
+
+  // Wake with the supply up, 5 ns after a rising edge
+  task automatic wake_up(output real wake_time);
+    @(posedge clk);
+    #5;
+    wake = 1'b1;
+    wake_time = $realtime;
+  endtask
+
+  // One search, from a wake that has just risen or rises within the first cycle
+  task automatic check_search(input string scenario, input int expected, input real reference);
+    int  wake_edge, done_edge, enable_on, enable_off, cycle, last_edge;
+    real final_iout, settled_time, ready_us;
+
+    wake_edge  = edges;
+    done_edge  = -1;
+    enable_on  = -1;
+    enable_off = -1;
+    done_rises = 0;
+    done_falls = 0;
+    enable_rises = 0;
+    enable_falls = 0;
+    follow_misses = 0;
+    sampling = 1'b1;
+    searches++;
+
+    // Edges up to done, then the settle window
+    cycle = 0;
+    last_edge = DONE_EDGE + 10;
+    while (cycle < last_edge) begin
+      @(posedge clk);
+      #1;
+      cycle = edges - wake_edge;
+      if (dut.cmp_en && enable_on < 0) enable_on = cycle;
+      if (!dut.cmp_en && enable_on >= 0 && enable_off < 0) enable_off = cycle;
+      if (done && done_edge < 0) begin
+        done_edge = cycle;
+        last_edge = done_edge + int'(SETTLE_NS / PERIOD_NS);
+      end
+    end
+    sampling = 1'b0;
+
+    if (done_edge < 0) begin
+      fail(scenario, $sformatf("done expected by edge %0d, not seen in %0d edges", DONE_EDGE, cycle));
+      return;
+    end
+
+    if (code !== 8'(expected))
+      fail(scenario, $sformatf("code expected %0d, seen %0d", expected, code));
+    if (done_edge != DONE_EDGE)
+      fail(scenario, $sformatf("done expected on edge %0d after wake, seen on edge %0d", DONE_EDGE, done_edge));
+    if (done_rises != 1 || done_falls != 0 || done !== 1'b1)
+      fail(scenario, $sformatf("done expected to rise once and stay high, seen %0d rises and %0d falls",
+                               done_rises, done_falls));
+    if (enable_on != ENABLE_EDGE || enable_off != done_edge || enable_rises != 1 || enable_falls != 1)
+      fail(scenario, $sformatf({"cmp_en expected high from edge %0d to edge %0d, seen from %0d to %0d ",
+                                "with %0d rises and %0d falls"}, ENABLE_EDGE, DONE_EDGE, enable_on, enable_off,
+                               enable_rises, enable_falls));
+    if (following && follow_misses > 0)
+      fail(scenario, $sformatf("iout expected within 1%% of the trial code at each decision, %0d misses, first %s",
+                               follow_misses, follow_first));
+
+    // Ready: done, and iout within 2% of its value at the end of the window
+    final_iout   = sample_iout[sample_count - 1];
+    settled_time = done_time;
+    for (int index = 0; index < sample_count - 1; index++)
+      if (magnitude(sample_iout[index] - final_iout) > 0.02 * magnitude(final_iout))
+        settled_time = sample_time[index + 1];
+    ready_us = (settled_time - reference) / 1000.0;
+    if (ready_us > READY_LIMIT_US)
+      fail(scenario, $sformatf("ready expected within %.1f us, seen %.3f us", READY_LIMIT_US, ready_us));
+
+    $display("%-28s code %3d (expected %3d), done on edge %0d, ready %.3f us, iout %.4f uA", scenario, code,
+             expected, done_edge, ready_us, final_iout * 1e6);
+  endtask
+
+  // A fresh wake on a supply ramp, with the core current, offset and sense capacitance given
+  task automatic fresh_search(input string scenario, input real core, input real offset, input real c_sense,
+                              input int k);
+    real crossing;
+    int  expected;
+    power_down();
+    dut.i_core_set = core;
+    dut.offset     = offset;
+    dut.c_sense    = c_sense;
+    expected = expected_code(core, offset);
+    if (expected != k)
+      fail(scenario, $sformatf("bench arithmetic gives code %0d for k %0d", expected, k));
+    ramp_and_wake(crossing);
+    check_search(scenario, expected, crossing);
+  endtask
+
+  // Scenarios
+  int spread[18] = '{0, 1, 2, 3, 7, 31, 63, 64, 100, 127, 128, 129, 170, 191, 200, 253, 254, 255};
+  int offset_codes[4] = '{1, 64, 128, 255};
+  int settle_codes[4] = '{1, 127, 128, 254};
+
+  initial begin : scenarios
+    real offset, c_default, c_max, core, wake_time, crossing;
+    int  expected, first_code;
+
+    offset    = dut.OFFSET;
+    c_default = dut.C_SENSE;
+    // 3 pF is the most the sense pin may carry outside the chip
+    c_max = 3e-12;
+
+    // 1. Core currents over the trim range and past both ends
+    foreach (spread[index])
+      fresh_search($sformatf("core k %0d", spread[index]), core_between(spread[index], offset), offset, c_default,
+                   spread[index]);
+    fresh_search("core below code 255", 0.6 * core_between(255, offset), offset, c_default, 255);
+    fresh_search("core above code 1", 2.0 * core_between(0, offset), offset, c_default, 0);
+
+    // 2. Comparator offsets of both signs
+    foreach (offset_codes[index]) begin
+      fresh_search($sformatf("offset +4 mV k %0d", offset_codes[index]), core_between(offset_codes[index], 4e-3),
+                   4e-3, c_default, offset_codes[index]);
+      fresh_search($sformatf("offset -4 mV k %0d", offset_codes[index]), core_between(offset_codes[index], -4e-3),
+                   -4e-3, c_default, offset_codes[index]);
+    end
+
+    // 3. Sense capacitance at its maximum
+    foreach (settle_codes[index])
+      fresh_search($sformatf("sense 3 pF k %0d", settle_codes[index]), core_between(settle_codes[index], offset),
+                   offset, c_max, settle_codes[index]);
+    dut.c_sense = c_default;
+
+    // 4. Wake falls during the bit 6 trial, then a new wake with the supply up
+    power_down();
+    core = core_between(100, offset);
+    dut.i_core_set = core;
+    dut.offset     = offset;
+    expected = expected_code(core, offset);
+    ramp_and_wake(crossing);
+    repeat (15) @(posedge clk);
+    #250;
+    if (code === 8'd0 || dut.cmp_en !== 1'b1)
+      fail("abort", $sformatf("search expected running before wake falls, seen code %0d, cmp_en %b", code,
+                              dut.cmp_en));
+    wake = 1'b0;
+    #0.001;
+    if (code !== 8'd0 || done !== 1'b0 || dut.cmp_en !== 1'b0)
+      fail("abort at once", $sformatf("code 0, done 0, cmp_en 0 expected, seen code %0d, done %b, cmp_en %b", code,
+                                      done, dut.cmp_en));
+    repeat (3) @(posedge clk);
+    #1;
+    if (code !== 8'd0 || done !== 1'b0 || dut.cmp_en !== 1'b0)
+      fail("abort 3 cycles on", $sformatf("code 0, done 0, cmp_en 0 expected, seen code %0d, done %b, cmp_en %b",
+                                          code, done, dut.cmp_en));
+    wake_up(wake_time);
+    check_search("abort then wake", expected, wake_time);
+
+    // 5. Second wake with the supply up, iout following the trial codes
+    fresh_search("first wake", core_between(170, offset), offset, c_default, 170);
+    first_code = code;
+    repeat (3) @(posedge clk);
+    #5;
+    wake = 1'b0;
+    repeat (3) @(posedge clk);
+    following = 1'b1;
+    wake_up(wake_time);
+    check_search("second wake", first_code, wake_time);
+    following = 1'b0;
+
+    $display("%0d searches in %0d clock cycles", searches, edges);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
