@@ -8,7 +8,7 @@ DRAWN   := mb_core mb_startup mb_mirror
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES   ?= $(shell nproc)
 
-.PHONY: all sar layout pictures test wake mismatch crossings clean
+.PHONY: all sar layout pictures test wake mismatch crossings model-records clean
 
 all: sar layout
 
@@ -60,6 +60,21 @@ crossings: all
 	python3 tools/records.py crossings $(BUILD)/crossings $(BUILD)/crossings.log --command "$(CROSSING_RUN)" \
 		$(CROSSING_BENCHES:%=--bench %) > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
+
+# Records of the real-number model: fits at the three corners and over temperature, the clock range and the
+# trim transfer over all 256 codes
+MODEL_DIR := $(BUILD)/model
+MODEL_CORNERS := signoff sim signoff/maiden_bias.toml model_startup --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_DIR)/corners
+MODEL_TEMPERATURE := signoff sim signoff/maiden_bias.toml model_startup --corner tt --at temp=-40,0,27,85 -j 4 --out $(MODEL_DIR)/temperature
+model-records: all
+	mkdir -p $(MODEL_DIR)
+	$(MODEL_CORNERS) > $(MODEL_DIR)/corners.log 2>&1
+	$(MODEL_TEMPERATURE) > $(MODEL_DIR)/temperature.log 2>&1
+	python3 model/records.py --corners $(MODEL_DIR)/corners --temperature $(MODEL_DIR)/temperature \
+		--corners-command "$(MODEL_CORNERS)" --temperature-command "$(MODEL_TEMPERATURE)" > $(MODEL_DIR)/records.md
+	mv $(MODEL_DIR)/records.md doc/model-records.md
+	iverilog -g2012 -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv model/maiden_bias_model.sv rtl/mb_sar.sv
+	cd $(MODEL_DIR) && vvp -n trim_transfer.vvp > trim_transfer.log
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+rtl=$(realpath "${1:-$root/rtl/mb_sar.sv}")
 
 if [[ -n "${SIGNOFF_DIR:-}" ]]; then
   run_dir=$SIGNOFF_DIR
@@ -13,7 +14,7 @@ else
 fi
 cd "$run_dir"
 
-sources=("$root/model/sar_bench.sv" "$root/model/maiden_bias_model.sv" "$root/rtl/mb_sar.sv")
+sources=("$root/model/sar_bench.sv" "$root/model/maiden_bias_model.sv" "$rtl")
 if ! iverilog -g2012 -Wall -o sar_bench.vvp "${sources[@]}" > compile.log 2>&1; then
   cat compile.log
   echo "error: iverilog failed" >&2

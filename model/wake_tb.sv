@@ -8,10 +8,11 @@ module wake_tb;
   parameter real VDD      = 1.8;
   parameter real RAMP_NS  = 20.0;
   parameter real AFTER_US = 34.0;
+  parameter real PERIOD_NS = 1000.0;
 
   localparam real CROSSING_NS = RAMP_NS * 1.62 / VDD;
   // The clock's rising edge comes 5 ns before the crossing, the latest phase for the wake synchroniser
-  localparam real CLOCK_DELAY_NS = (CROSSING_NS - 5.0) - 1000.0 * $floor((CROSSING_NS - 5.0) / 1000.0);
+  localparam real CLOCK_DELAY_NS = (CROSSING_NS - 5.0) - PERIOD_NS * $floor((CROSSING_NS - 5.0) / PERIOD_NS);
 
   real  vdd = 0.0;
   real  vref = 0.6;
@@ -32,14 +33,14 @@ module wake_tb;
   // Supply ramp
   always #1 vdd = $realtime < RAMP_NS ? VDD * $realtime / RAMP_NS : VDD;
 
-  // Clock, 1 MHz
+  // Clock
   initial begin
     #(CLOCK_DELAY_NS);
     forever begin
       clk = 1'b1;
-      #500;
+      #(PERIOD_NS / 2.0);
       clk = 1'b0;
-      #500;
+      #(PERIOD_NS / 2.0);
     end
   end
 
