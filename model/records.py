@@ -123,7 +123,7 @@ def main(argv=None):
     print("The model, fitted at each corner, woke on the 20 ns ramp at each clock frequency of the table (the fits")
     print(f"from `{args.corners_command}`). The search ends on the corner's 1 MHz code with done within")
     print(f"{READY_LIMIT_US:g} us of the crossing at every corner from {low:g} MHz to {high:g} MHz. Only the frequencies")
-    print("in the table were run. Above the range the first decisions come before the core has started.\n")
+    print("in the table were run, and the table shows where each corner leaves its 1 MHz code.\n")
     print("\n".join(clock_lines))
     print("\n## Calibration over temperature\n")
     print(f"Each row is one model_startup run at tt: block runs at that temperature, the fit, the model, and the")
