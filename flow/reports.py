@@ -39,6 +39,18 @@ def antenna_violations(text):
     return int(found[-1])
 
 
+def die_area_um2(text):
+    """Die area of a DEF, from its DIEAREA rectangle and database units."""
+    units = re.findall(r"^UNITS DISTANCE MICRONS (\d+) ;$", text, re.MULTILINE)
+    boxes = re.findall(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;$", text, re.MULTILINE)
+    if len(units) != 1 or len(boxes) != 1:
+        raise BadReport("the DEF holds no single DIEAREA rectangle and unit")
+    x0, y0, x1, y1 = map(int, boxes[0])
+    if x1 <= x0 or y1 <= y0:
+        raise BadReport("the DEF's die is empty")
+    return (x1 - x0) * (y1 - y0) / int(units[0]) ** 2
+
+
 def worst_slack(text):
     """The smaller of the worst setup and worst hold slack that slack.tcl printed, in ns."""
     values = {}
@@ -57,8 +69,8 @@ def worst_slack(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["violations", "slack"])
-    parser.add_argument("file", help="the DRC report, or the timing log of slack.tcl")
+    parser.add_argument("figure", choices=["violations", "slack", "area"])
+    parser.add_argument("file", help="the DRC report, the timing log of slack.tcl, or the final DEF")
     parser.add_argument("route_log", nargs="?", help="the detailed routing log, for violations")
     args = parser.parse_args(argv)
     try:
@@ -66,8 +78,10 @@ def main(argv=None):
             if not args.route_log:
                 raise BadReport("violations needs the routing log too")
             value = route_violations(read(args.file)) + antenna_violations(read(args.route_log))
-        else:
+        elif args.figure == "slack":
             value = worst_slack(read(args.file))
+        else:
+            value = round(die_area_um2(read(args.file)), 1)
     except BadReport as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

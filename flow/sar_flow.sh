@@ -51,9 +51,11 @@ corner_slack() {
 
 slack_slow=$(corner_slack slow "$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib")
 slack_fast=$(corner_slack fast "$liberty/sky130_fd_sc_hd__ff_100C_1v95.lib")
+die_area=$(python3 "$root/flow/reports.py" area "$results/6_final.def") || fail "can't read the die area"
 elapsed=$(( $(date +%s) - start ))
 
 echo "route_violations = $route_violations"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
+echo "die_area_um2 = $die_area"
 echo "sar_flow: flow and timing took ${elapsed} s" >&2

@@ -59,3 +59,15 @@ def test_a_missing_or_garbled_slack_fails(text):
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
     assert reports.main(["slack", str(tmp_path / "absent.log")]) == 1
     assert reports.main(["violations", str(tmp_path / "absent.rpt")]) == 1
+
+
+def test_die_area_known_answer():
+    text = "VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 50000 20000 ) ;\n"
+    assert reports.die_area_um2(text) == pytest.approx(1000.0)
+
+
+@pytest.mark.parametrize("text", ["UNITS DISTANCE MICRONS 1000 ;\n", "DIEAREA ( 0 0 ) ( 50000 20000 ) ;\n",
+                                  "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 0 20000 ) ;\n"])
+def test_a_def_without_a_die_fails(text):
+    with pytest.raises(reports.BadReport):
+        reports.die_area_um2(text)
