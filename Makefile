@@ -8,7 +8,7 @@ DRAWN   := mb_core mb_startup mb_mirror
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES   ?= $(shell nproc)
 
-.PHONY: all sar layout pictures test wake mismatch crossings model-records clean
+.PHONY: all sar layout pictures test wake mismatch crossings model-records datasheet clean
 
 all: sar layout
 
@@ -75,6 +75,21 @@ model-records: all
 	mv $(MODEL_DIR)/records.md doc/model-records.md
 	iverilog -g2012 -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv model/maiden_bias_model.sv rtl/mb_sar.sv
 	cd $(MODEL_DIR) && vvp -n trim_transfer.vvp > trim_transfer.log
+
+# Datasheet curves, from runs of their own, and the characteristics table from the last signoff run
+# (build/signoff/maiden_bias). The plots need matplotlib in $(PYTHON_EXE).
+DATASHEET_DIR := $(BUILD)/datasheet
+DATASHEET_SIM := signoff sim signoff/maiden_bias.toml
+datasheet: all
+	mkdir -p $(DATASHEET_DIR)
+	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/wake > $(DATASHEET_DIR)/wake.log 2>&1
+	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at temp=-40,0,27,55,85 -j $(CORES) --out $(DATASHEET_DIR)/temp > $(DATASHEET_DIR)/temp.log 2>&1
+	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j $(CORES) --out $(DATASHEET_DIR)/supply > $(DATASHEET_DIR)/supply.log 2>&1
+	$(DATASHEET_SIM) compliance --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/compliance > $(DATASHEET_DIR)/compliance.log 2>&1
+	$(DATASHEET_SIM) output_noise --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/noise > $(DATASHEET_DIR)/noise.log 2>&1
+	test -f $(MODEL_DIR)/trim_transfer.txt || { echo "run make model-records first"; exit 1; }
+	$(PYTHON_EXE) tools/datasheet_plots.py --transfer $(MODEL_DIR)/trim_transfer.txt
+	python3 tools/datasheet_table.py $(BUILD)/signoff/maiden_bias
 
 clean:
 	rm -rf $(BUILD)

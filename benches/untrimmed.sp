@@ -1,0 +1,18 @@
+Maiden-bias untrimmed output, code 128 held from a 20 ns supply ramp
+* The output before any search, which the trim must bring to 10 uA. The core starts within 9 us at every
+* corner, and the output is read over the last 2 us of the run.
+.include ../cells/maiden_bias.spice
+.param vio={vdd}
+.include held_parts.spice
+
+vsupply vdd 0 pwl(0 0 20n {vdd})
+vout iout 0 0.6
+
+.control
+save i(vout)
+tran 10n 20u
+meas tran iout_a avg i(vout) from=18u to=20u
+let iout_ua = iout_a*1e6
+print iout_ua
+.endc
+.end
