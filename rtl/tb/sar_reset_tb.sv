@@ -26,29 +26,23 @@ module sar_reset_tb;
   logic [9:0] held_unknown = '0;
   int         checks = 0;
 
-  task automatic check(input string when);
-    logic [9:0] outputs;
-    outputs = {cmp_en, done, code};
+  // Marks in seen every bit of outputs ({cmp_en, done, code[7:0]}) that is not 0 or 1
+  task automatic mark(input logic [9:0] outputs, inout logic [9:0] seen, input string copy, input string when);
     checks++;
     for (int bit_index = 0; bit_index < 10; bit_index++) begin
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
-        if (!unknown[bit_index]) $display("unknown: output bit %0d (cmp_en, done, code[7:0]) %s", bit_index, when);
-        unknown[bit_index] = 1'b1;
+        if (!seen[bit_index]) $display("unknown: output bit %0d (cmp_en, done, code[7:0]) of %s %s", bit_index, copy, when);
+        seen[bit_index] = 1'b1;
       end
     end
   endtask
 
+  task automatic check(input string when);
+    mark({cmp_en, done, code}, unknown, "the copy under test", when);
+  endtask
+
   task automatic check_held(input string when);
-    logic [9:0] outputs;
-    outputs = {held_cmp_en, held_done, held_code};
-    checks++;
-    for (int bit_index = 0; bit_index < 10; bit_index++) begin
-      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
-        if (!held_unknown[bit_index])
-          $display("unknown: output bit %0d of the copy held in reset %s", bit_index, when);
-        held_unknown[bit_index] = 1'b1;
-      end
-    end
+    mark({held_cmp_en, held_done, held_code}, held_unknown, "the copy held in reset", when);
   endtask
 
   task automatic cycle();
