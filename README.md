@@ -23,13 +23,14 @@ so the trim follows process, resistor spread and the temperature of the moment.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on each configuration in `signoff/` on 2026-12-25.
-mb_core, mb_startup and mb_mirror are drawn, and every bench that holds them simulates their extracted layout
-(capacitance only). The trim array, the comparator and the kit logic cells stay schematic, so a run that holds
-one of them counts as a schematic run. In the Netlist column, "extracted" means that every block of the run was
-extracted, and "schematic and extracted" that the drawn blocks were extracted and the rest was schematic. Mismatch is 30 fixed-seed samples at
-each corner for the sigma and 3-sigma rows and 10 for the every-sample row. Corners are tt (1.8 V, 27 C), ss_cold
-(ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from one run of `signoff run` on each configuration in `signoff/` on 2026-12-25, and all
+four ended `SIGNOFF PASS`. mb_core, mb_startup and mb_mirror are drawn, and every bench that holds them simulates
+their extracted layout (capacitance only). The trim array, the comparator and the kit logic cells stay schematic,
+so a run that holds one of them counts as a schematic run. In the Netlist column, "extracted" means that every
+block of the run was extracted, "schematic and extracted" that the drawn blocks were extracted and the rest was
+schematic, and "model" that the figure comes from the real-number model, fitted at that corner from block runs
+that were themselves schematic and extracted. Mismatch is 30 fixed-seed samples at each corner. Corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -41,38 +42,49 @@ each corner for the sigma and 3-sigma rows and 10 for the every-sample row. Corn
 | Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.0 us | every corner | schematic and extracted | met |
 | Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.0 us | every corner | schematic and extracted | met |
 | Core current after the 2 ms ramp (`core_start_slow_ramp`) | at least 2.5 uA | 7.15 uA (7.15 to 13.93) | ss_cold | extracted | met |
-| Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | extracted | met on the extracted layout |
+| Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | extracted | met |
 | Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 74.9 nA | ff_hot | extracted | missed, stretch row |
 | Core loop gain peak (`core_loop_gain`) | at most 0.8 | 0.547 | ff_hot | schematic and extracted | met |
 | Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.22% | ss_cold | schematic and extracted | met |
 | Supply current after calibration (`supply_current`) | at most 70 uA | 57.5 uA | tt | schematic and extracted | met |
-| Model start-up time against transistors (`model_startup`) | -20 to 20% | | | | not built |
-| Logic bench, reset test, routing and slack (`logic_*`) | 0 failures, 0 slack | | | | not built |
+| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -1.47% | tt | model | met |
+| Model start-up branch current (`model_startup_current`) | at most 100 nA | 74.9 nA (28.2 to 74.9) | ff_hot | model | met |
+| Logic bench failures (`logic_bench`) | 0 | 0 | one run | model and RTL | met |
+| Outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | one run | RTL | met |
+| Violations after routing, stock flow (`logic_routed`) | 0 | 0 | one run | routed mb_sar | met |
+| Worst slack, slow corner, 5% derate (`logic_slack_slow`) | at least 0 | 0.651 ns | ss, -40 C, 1.60 V | routed mb_sar | met |
+| Worst slack, fast corner, 5% derate (`logic_slack_fast`) | at least 0 | 0.174 ns | ff, 100 C, 1.95 V | routed mb_sar | met |
+| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 5.005 uA (band 5.005 to 16.26) | ss_cold | schematic and extracted | missed, stretch row |
 | Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.75 mV (1.42 at tt, 1.58 at ss_cold) | ff_hot | schematic and extracted | met |
 | Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.116 mV | ff_hot | schematic and extracted | met |
 | Comparator decision held through reset (`comparator_hold`) | 0 errors | 0 | every corner | schematic and extracted | met |
 | Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 249 mV | ff_hot | extracted | met |
 | 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.195 step | ff_hot | schematic and extracted | met |
 
-The project's own rows, which come from the design review, are `iout_mismatch_3sigma`,
-`comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `mirror_fold_headroom` and
-`trim_step_settling`. The others are the specification's locked rows. The final codes of that run were 128 at tt, 179 at ss_cold and 95 at ff_hot. The stretch row is
-recorded as measured and gates nothing (design note "Start-up branch current against the stretch row"). Everything
-that is not met or not built yet is listed in `signoff/pending`. Both circuit faults were caught: the swapped
-comparator inputs gave 0.029 uA at tt, and the short start-up segments, drawn and in the schematic, gave 305 nA at
-ff_hot.
+The project's own rows, which come from the design review and the model, are `iout_mismatch_3sigma`,
+`model_startup_current`, `iout_untrimmed_range`, `comparator_offset_sigma`, `comparator_kick`, `comparator_hold`,
+`mirror_fold_headroom` and `trim_step_settling`. The others are the specification's locked rows. The final codes
+of that run were 128 at tt, 179 at ss_cold and 95 at ff_hot, and the model reached the same three codes. The two
+stretch rows are recorded as measured and gate nothing (design notes "Start-up branch current against the stretch
+row" and "Untrimmed spread against the trim range at ss_cold"). `signoff/pending`, the list of what is not met or
+not built, is empty.
+
+Four planted faults were caught in that run: the swapped comparator inputs gave 0.029 uA at tt, the short
+start-up segments, drawn and in the schematic, gave 305 nA at ff_hot on the transistors and 305 nA in the model
+fitted from the faulty netlists, and the SAR that keeps its trial bit gave 30 failures in the logic bench. The
+mirror fault fails LVS of `signoff/mb_mirror.toml`.
 
 `make mismatch` ran 100 samples of `wake_fast` at each corner. The trimmed current had a sigma of 0.056 uA at tt,
 0.068 uA at ss_cold and 0.062 uA at ff_hot, all 300 samples lay between 9.81 and 10.15 uA, and the codes ranged
 from 86 to 213 (`doc/mismatch.md`). `make crossings` ran each block's shortest bench once at ss with low R and C
 at -40 C, ff at 1.62 V and 85 C, and ff at 1.98 V and 85 C with high R and C. Every row held there, the closest
-being `trim_step_settling` at 0.244 step at ff with high R and C (`doc/crossings.md`).
+being `trim_step_settling` at 0.244 step at ff with high R and C (`doc/crossings.md`). `make model-records` gives
+the clock range (0.9 to 1.6 MHz) and the calibration over temperature from the model (`doc/model-records.md`).
+The datasheet is `doc/datasheet.md`.
 
 One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.9 s of CPU time in ngspice, and
-`wake_slow` 15.8 s, measured by rerunning the decks of that signoff run under `time` on one core. The signoff run of
-`signoff/maiden_bias.toml` took 7.0 minutes on 8 cores (50 CPU minutes), planted faults included, and each of
-the three drawn blocks' configurations under a minute. The last whole `.ci/run`, in a fresh clone with an empty
-HOME beside the specification's shared folder, took 7.8 minutes on 8 cores.
+`wake_slow` 15.8 s, measured by rerunning the decks of an earlier signoff run under `time` on one core. The signoff run of `signoff/maiden_bias.toml` took 10.0 minutes on 8 cores (68 CPU minutes), planted faults
+included, and each of the three drawn blocks' configurations under 10 seconds. CI_TIME_LINE
 
 ## Drawn blocks
 
@@ -113,8 +125,10 @@ via that joins the output cascode to the `iout` strap left out) fails LVS of `si
 
 The project needs the `signoff` command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. It also needs ngspice 45 with
-d_cosim, Verilator, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 and pytest, and KLayout's Python module
-(`$PYTHON_EXE`) for the layout pictures.
+d_cosim, Verilator, Icarus Verilog 13, Magic, Yosys with its slang front end, OpenROAD and the OpenROAD flow
+scripts (`FLOW_HOME`, by default `/opt/orfs/flow`), the SKY130 kit under `PDK_ROOT`, Python 3 and pytest, and
+KLayout's Python module (`$PYTHON_EXE`) for the layout pictures. The datasheet plots need matplotlib in
+`$PYTHON_EXE`.
 
 | Command | What it does |
 |---|---|
@@ -124,9 +138,13 @@ d_cosim, Verilator, Magic, the SKY130 kit under `PDK_ROOT`, Python 3 and pytest,
 | `make mismatch` | 100 mismatch samples of `wake_fast` at each corner, recorded in `doc/mismatch.md` (about 8 minutes on 8 cores) |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make pictures` | The pictures of the drawn blocks in `doc/layout/` |
+| `make model-records` | The model fitted at the three corners and over temperature, its clock range and the trim transfer over the 256 codes, recorded in `doc/model-records.md` (about 3 minutes on 8 cores) |
+| `make datasheet` | The datasheet's curve runs and plots in `doc/plots/`, and its characteristics table from the last signoff run (after `make model-records` and `signoff run signoff/maiden_bias.toml`) |
 
-The comparator offset and the trim array's gate load can also be run by hand, for example
-`signoff sim signoff/maiden_bias.toml comparator_offset --corner tt --samples 30`.
+The comparator offset, the trim array's gate load and the model fit can also be run by hand, for example
+`signoff sim signoff/maiden_bias.toml model_startup --corner tt`. The logic's checks run alone as
+`bash model/sar_bench.sh`, `bash rtl/tb/sar_reset.sh` and `bash flow/sar_flow.sh` (the flow's work folders go
+to `build/flow/`).
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, prints `signoff/pending` and fails unless each run ends `SIGNOFF PASS` or `SIGNOFF OPEN`.
@@ -148,11 +166,14 @@ crossing at the latest clock phase.
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the top level (`maiden_bias_analog` with every analog block, `maiden_bias` with the trim search as well) |
 | `layout/` | One Magic script a drawn block (mb_core, mb_startup, mb_mirror) |
-| `rtl/` | `mb_sar` and its co-simulation top `mb_sar_cosim` (one input and one output vector for d_cosim) |
+| `rtl/` | `mb_sar` and its co-simulation top `mb_sar_cosim` (one input and one output vector for d_cosim), and its reset test in `rtl/tb/` |
+| `model/` | The real-number model, its fit from block runs (`fit.py`, with the block decks in `model/decks/`), the `model_startup` command, the logic bench, the trim transfer bench and the model records |
+| `flow/` | The stock OpenROAD flow of mb_sar with its constraints, and the derated slack at one corner |
 | `benches/` | ngspice decks of the signoff benches, the bench parts they share, and the configuration of the crossings |
 | `tools/figures.py` | Figures of the benches, from the waveforms that their decks write |
 | `tools/records.py` | The generator of `doc/mismatch.md` and `doc/crossings.md` |
 | `tools/render_layout.py` | The layout pictures, from the built GDS |
+| `tools/datasheet_plots.py`, `tools/datasheet_table.py` | The datasheet's plots, and the generator of its characteristics table |
 | `tests/` | Tests of the measures, planted faults (`tests/faults`) and test inputs (`tests/cases`) |
 | `signoff/` | Sign-off configurations (`maiden_bias` and one for each drawn block), the locked limits and the pending list |
-| `doc/` | Design review table, design notes, the mismatch and crossings records and the layout pictures |
+| `doc/` | The datasheet and its plots, the design review table, design notes, the mismatch, crossings and model records, and the layout pictures |
