@@ -70,7 +70,7 @@ model-records: all
 	mkdir -p $(MODEL_DIR)
 	$(MODEL_CORNERS) > $(MODEL_DIR)/corners.log 2>&1
 	$(MODEL_TEMPERATURE) > $(MODEL_DIR)/temperature.log 2>&1
-	python3 model/records.py --corners $(MODEL_DIR)/corners --temperature $(MODEL_DIR)/temperature \
+	python3 model/model_records.py --corners $(MODEL_DIR)/corners --temperature $(MODEL_DIR)/temperature \
 		--corners-command "$(MODEL_CORNERS)" --temperature-command "$(MODEL_TEMPERATURE)" > $(MODEL_DIR)/records.md
 	mv $(MODEL_DIR)/records.md doc/model-records.md
 	iverilog -g2012 -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv model/maiden_bias_model.sv rtl/mb_sar.sv

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import records  # noqa: E402
+import model_records as records  # noqa: E402
 from figures import BadWaveform  # noqa: E402
 
 

@@ -117,7 +117,7 @@ def main(argv=None):
         return 1
 
     print("# Records of the real-number model\n")
-    print("Written by model/records.py (make model-records). These records are longer than CI can run on the")
+    print("Written by model/model_records.py (make model-records). These records are longer than CI can run on the")
     print("transistors, so they come from the model, fitted from block runs as model_startup fits it.\n")
     print("## Clock range\n")
     print("The model, fitted at each corner, woke on the 20 ns ramp at each clock frequency of the table (the fits")

@@ -1,6 +1,6 @@
 # Records of the real-number model
 
-Written by model/records.py (make model-records). These records are longer than CI can run on the
+Written by model/model_records.py (make model-records). These records are longer than CI can run on the
 transistors, so they come from the model, fitted from block runs as model_startup fits it.
 
 ## Clock range
