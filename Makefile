@@ -73,7 +73,7 @@ model-records: all
 	python3 model/model_records.py --corners $(MODEL_DIR)/corners --temperature $(MODEL_DIR)/temperature \
 		--corners-command "$(MODEL_CORNERS)" --temperature-command "$(MODEL_TEMPERATURE)" > $(MODEL_DIR)/records.md
 	mv $(MODEL_DIR)/records.md doc/model-records.md
-	iverilog -g2012 -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv model/maiden_bias_model.sv rtl/mb_sar.sv
+	iverilog -g2012 -I model -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv model/maiden_bias_model.sv rtl/mb_sar.sv
 	cd $(MODEL_DIR) && vvp -n trim_transfer.vvp > trim_transfer.log
 
 # Datasheet curves, from runs of their own, and the characteristics table from the last signoff run

@@ -29,7 +29,7 @@ def model_wake(folder, fitted, period_ns):
         raise BadWaveform(f"{params} holds no fit")
     compiled = folder / "wake.vvp"
     rtl = [HERE / "wake_tb.sv", HERE / "maiden_bias_model.sv", ROOT / "rtl" / "mb_sar.sv"]
-    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{fitted}", f"-Pwake_tb.VDD={found.group(1)}",
+    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{fitted}", f"-I{HERE}", f"-Pwake_tb.VDD={found.group(1)}",
                     f"-Pwake_tb.PERIOD_NS={period_ns}", "-Pwake_tb.AFTER_US=60", "-o", str(compiled), *map(str, rtl)],
                    check=True)
     subprocess.run(["vvp", "-n", str(compiled)], check=True, cwd=folder, stdout=subprocess.DEVNULL)

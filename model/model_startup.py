@@ -54,7 +54,7 @@ def run_model(folder, parameters, vdd):
     (folder / "model_params.vh").write_text(
         "// Written by model/model_startup.py from the block runs of this folder\n" + fit.defparams(parameters, "dut"))
     compiled = folder / "model_wake.vvp"
-    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{folder}", f"-Pwake_tb.VDD={vdd}", "-o", str(compiled),
+    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{folder}", f"-I{HERE}", f"-Pwake_tb.VDD={vdd}", "-o", str(compiled),
                     *map(str, RTL)], check=True, cwd=folder)
     with open(folder / "model_wake.log", "w") as output:
         subprocess.run(["vvp", "-n", str(compiled)], check=True, cwd=folder, stdout=output, stderr=subprocess.STDOUT)

@@ -15,7 +15,7 @@ fi
 cd "$run_dir"
 
 sources=("$root/model/sar_bench.sv" "$root/model/maiden_bias_model.sv" "$rtl")
-if ! iverilog -g2012 -Wall -o sar_bench.vvp "${sources[@]}" > compile.log 2>&1; then
+if ! iverilog -g2012 -Wall -I "$root/model" -o sar_bench.vvp "${sources[@]}" > compile.log 2>&1; then
   cat compile.log
   echo "error: iverilog failed" >&2
   exit 1

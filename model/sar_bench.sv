@@ -6,7 +6,6 @@ module sar_bench;
 
   parameter real VDD      = 1.8;
   parameter real RAMP_NS  = 20.0;
-  parameter real VREF     = 0.6;
   parameter int unsigned WAIT_CYCLES = 10;
   parameter int unsigned CYCLE_LIMIT = 2000;
 
@@ -17,37 +16,10 @@ module sar_bench;
   localparam real SETTLE_NS = 5000.0;
   localparam int  SAMPLES = 2048;
 
-  // done rises on the 27th rising clock edge after wake: 2 synchroniser edges, the edge at which the SAR
-  // leaves reset and loads 128 (it still sees wake_sync low on the second), WAIT_CYCLES + 1 = 11 for the first
-  // trial, 2 x 6 for bits 6..1 and 1 for bit 0, so 2 + 1 + 11 + 12 + 1.
-  localparam int DONE_EDGE = 2 + 1 + (WAIT_CYCLES + 1) + 2 * 6 + 1;
-
   // cmp_en rises with the load of 128 and falls with done
   localparam int ENABLE_EDGE = 3;
 
-  real  vdd = 0.0;
-  real  vref = VREF;
-  real  rsense, iout;
-  logic clk = 1'b0;
-  logic wake = 1'b0;
-  logic done;
-  logic [7:0] code;
-
-  maiden_bias_model #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
-      .vdd(vdd), .clk(clk), .wake(wake), .vref(vref),
-      .rsense(rsense), .iout(iout), .done(done), .code(code)
-  );
-
-  // Clock, 1 MHz, rising edges 5 ns before each crossing
-  initial begin
-    #(CLOCK_DELAY_NS);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2.0);
-      clk = 1'b0;
-      #(PERIOD_NS / 2.0);
-    end
-  end
+  `include "bench_model.svh"
 
   // Results
   int failures = 0;

@@ -14,31 +14,7 @@ module trim_transfer_tb;
   localparam real CROSSING_NS = RAMP_NS * 1.62 / VDD;
   localparam real CLOCK_DELAY_NS = (CROSSING_NS - 5.0) - PERIOD_NS * $floor((CROSSING_NS - 5.0) / PERIOD_NS);
 
-  // 2 synchroniser edges, the load of 128, 11 for the first trial, 2 x 6 for bits 6..1 and 1 for bit 0
-  localparam int DONE_EDGE = 2 + 1 + (WAIT_CYCLES + 1) + 2 * 6 + 1;
-
-  real  vdd = 0.0;
-  real  vref = 0.6;
-  real  rsense, iout;
-  logic clk = 1'b0;
-  logic wake = 1'b0;
-  logic done;
-  logic [7:0] code;
-
-  maiden_bias_model #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
-      .vdd(vdd), .clk(clk), .wake(wake), .vref(vref),
-      .rsense(rsense), .iout(iout), .done(done), .code(code)
-  );
-
-  initial begin
-    #(CLOCK_DELAY_NS);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2.0);
-      clk = 1'b0;
-      #(PERIOD_NS / 2.0);
-    end
-  end
+  `include "bench_model.svh"
 
   int failures = 0;
   int edges = 0;

@@ -9,40 +9,19 @@ module wake_tb;
   parameter real RAMP_NS  = 20.0;
   parameter real AFTER_US = 34.0;
   parameter real PERIOD_NS = 1000.0;
+  parameter int unsigned WAIT_CYCLES = 10;
 
   localparam real CROSSING_NS = RAMP_NS * 1.62 / VDD;
   // The clock's rising edge comes 5 ns before the crossing, the latest phase for the wake synchroniser
   localparam real CLOCK_DELAY_NS = (CROSSING_NS - 5.0) - PERIOD_NS * $floor((CROSSING_NS - 5.0) / PERIOD_NS);
 
-  real  vdd = 0.0;
-  real  vref = 0.6;
-  real  rsense, iout;
-  logic clk = 1'b0;
-  logic wake = 1'b0;
-  logic done;
-  logic [7:0] code;
-
-  maiden_bias_model dut (
-      .vdd(vdd), .clk(clk), .wake(wake), .vref(vref),
-      .rsense(rsense), .iout(iout), .done(done), .code(code)
-  );
+  `include "bench_model.svh"
 `ifdef FITTED
   `include "model_params.vh"
 `endif
 
   // Supply ramp
   always #1 vdd = $realtime < RAMP_NS ? VDD * $realtime / RAMP_NS : VDD;
-
-  // Clock
-  initial begin
-    #(CLOCK_DELAY_NS);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2.0);
-      clk = 1'b0;
-      #(PERIOD_NS / 2.0);
-    end
-  end
 
   // Wake at the crossing
   initial begin

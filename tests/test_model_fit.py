@@ -219,7 +219,7 @@ def test_flatten_fails_on_a_missing_include(tmp_path):
 def run_model_wake(tmp_path, parameters):
     (tmp_path / "model_params.vh").write_text(fit.defparams(parameters, "dut"))
     compiled = tmp_path / "wake.vvp"
-    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{tmp_path}", "-o", str(compiled),
+    subprocess.run(["iverilog", "-g2012", "-DFITTED", f"-I{tmp_path}", f"-I{model_startup.HERE}", "-o", str(compiled),
                     *map(str, model_startup.RTL)], check=True)
     subprocess.run(["vvp", "-n", str(compiled)], check=True, cwd=tmp_path, stdout=subprocess.DEVNULL)
     return fit.model_wake_figures(read_waveforms(tmp_path / "model_wake.txt"))

@@ -1,0 +1,31 @@
+// Model instance and clock shared by the model testbenches. The including module gives WAIT_CYCLES,
+// PERIOD_NS and CLOCK_DELAY_NS.
+
+  real  vdd = 0.0;
+  real  vref = 0.6;
+  real  rsense, iout;
+  logic clk = 1'b0;
+  logic wake = 1'b0;
+  logic done;
+  logic [7:0] code;
+
+  maiden_bias_model #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
+      .vdd(vdd), .clk(clk), .wake(wake), .vref(vref),
+      .rsense(rsense), .iout(iout), .done(done), .code(code)
+  );
+
+  // done rises on the 27th rising clock edge after wake: 2 synchroniser edges, the edge at which the SAR
+  // leaves reset and loads 128 (it still sees wake_sync low on the second), WAIT_CYCLES + 1 = 11 for the first
+  // trial, 2 x 6 for bits 6..1 and 1 for bit 0, so 2 + 1 + 11 + 12 + 1.
+  localparam int DONE_EDGE = 2 + 1 + (WAIT_CYCLES + 1) + 2 * 6 + 1;
+
+  // Clock, its rising edges 5 ns before the crossing of a ramp that starts on a whole period
+  initial begin
+    #(CLOCK_DELAY_NS);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2.0);
+      clk = 1'b0;
+      #(PERIOD_NS / 2.0);
+    end
+  end
