@@ -1,5 +1,5 @@
-// Model instance and clock shared by the model testbenches. The including module gives WAIT_CYCLES,
-// PERIOD_NS and CLOCK_DELAY_NS.
+// Model instance, clock and supply ramp shared by the model testbenches. The including module gives VDD,
+// RAMP_NS, WAIT_CYCLES, PERIOD_NS, CROSSING_NS and CLOCK_DELAY_NS.
 
   real  vdd = 0.0;
   real  vref = 0.6;
@@ -29,3 +29,20 @@
       #(PERIOD_NS / 2.0);
     end
   end
+
+  // Ramp so that the crossing comes 5 ns after a rising edge, and wake at the crossing
+  task automatic ramp_and_wake(output real crossing);
+    @(posedge clk);
+    #(PERIOD_NS - (CROSSING_NS - 5.0));
+    fork
+      for (int step = 1; step <= RAMP_NS; step++) begin
+        #1;
+        vdd = VDD * step / RAMP_NS;
+      end
+      begin
+        #(CROSSING_NS);
+        wake = 1'b1;
+        crossing = $realtime;
+      end
+    join
+  endtask

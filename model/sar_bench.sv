@@ -131,23 +131,6 @@ module sar_bench;
     repeat (3) @(posedge clk);
   endtask
 
-  // Ramp so that the crossing comes 5 ns after a rising edge, and wake at the crossing
-  task automatic ramp_and_wake(output real crossing);
-    @(posedge clk);
-    #(PERIOD_NS - (CROSSING_NS - 5.0));
-    fork
-      for (int step = 1; step <= RAMP_NS; step++) begin
-        #1;
-        vdd = VDD * step / RAMP_NS;
-      end
-      begin
-        #(CROSSING_NS);
-        wake = 1'b1;
-        crossing = $realtime;
-      end
-    join
-  endtask
-
   // Wake with the supply up, 5 ns after a rising edge
   task automatic wake_up(output real wake_time);
     @(posedge clk);

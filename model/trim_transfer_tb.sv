@@ -41,7 +41,7 @@ module trim_transfer_tb;
   initial begin : sweep
     integer file;
     int  wake_edge;
-    real previous;
+    real previous, crossing;
 
     file = $fopen("trim_transfer.txt", "w");
     $fdisplay(file, "code iout_a");
@@ -56,20 +56,8 @@ module trim_transfer_tb;
       // Threshold halfway between the settled sense voltages of k and k + 1
       vref = 0.5 * (settled_sense(dut.i_core_set, k) + settled_sense(dut.i_core_set, k + 1)) - dut.offset;
 
-      // Ramp with the crossing 5 ns after a rising edge, wake at the crossing
-      @(posedge clk);
-      #(PERIOD_NS - (CROSSING_NS - 5.0));
-      wake_edge = edges + 1;
-      fork
-        for (int step = 1; step <= RAMP_NS; step++) begin
-          #1;
-          vdd = VDD * step / RAMP_NS;
-        end
-        begin
-          #(CROSSING_NS);
-          wake = 1'b1;
-        end
-      join
+      ramp_and_wake(crossing);
+      wake_edge = edges;
 
       // Done, then two cycles for the output to settle
       while (!done && edges - wake_edge < DONE_EDGE + 5) @(posedge clk);
