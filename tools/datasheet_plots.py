@@ -10,6 +10,9 @@ from pathlib import Path
 
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import BadWaveform, read_waveforms  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -33,36 +36,11 @@ class BadInput(Exception):
 # Inputs
 
 def read_columns(path, scale):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name, along a rising scale."""
-    path = Path(path)
-    if not path.is_file():
-        raise BadInput(f"{path} is missing")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise BadInput(f"{path} holds no waveform")
-    names = rows[0]
-    if scale not in names:
-        raise BadInput(f"{path} has no {scale} column (there are {', '.join(names)})")
-    columns = {name: [] for name in names}
-    at = names.index(scale)
-    for number, words in enumerate(rows[1:], start=2):
-        if len(words) != len(names):
-            raise BadInput(f"{path}, line {number}: {len(words)} values under {len(names)} names")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BadInput(f"{path}, line {number}: not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise BadInput(f"{path}, line {number}: a value is not finite")
-        # ngspice can write one time point twice; the later sample stands.
-        if columns[scale] and values[at] == columns[scale][-1]:
-            for samples in columns.values():
-                samples.pop()
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if any(later <= earlier for earlier, later in zip(columns[scale], columns[scale][1:])):
-        raise BadInput(f"{path}: {scale} does not rise")
-    return columns
+    """Columns of a wrdata file by name, along a rising scale."""
+    try:
+        return read_waveforms(path, scale)
+    except BadWaveform as error:
+        raise BadInput(str(error)) from None
 
 
 def column(columns, name, path):

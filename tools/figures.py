@@ -43,8 +43,8 @@ class BadWaveform(Exception):
     pass
 
 
-def read_waveforms(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_waveforms(path, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name, along a rising scale."""
     path = Path(path)
     if not path.is_file():
         raise BadWaveform(f"{path} is missing")
@@ -62,15 +62,15 @@ def read_waveforms(path):
             raise BadWaveform(f"{path}, line {number}: not a number") from None
         if not all(map(math.isfinite, values)):
             raise BadWaveform(f"{path}, line {number}: a value is not finite")
-        # ngspice can write one time point twice; the later sample stands.
-        if "time" in columns and columns["time"] and values[names.index("time")] == columns["time"][-1]:
+        # ngspice can write one point of the scale twice; the later sample stands.
+        if scale in columns and columns[scale] and values[names.index(scale)] == columns[scale][-1]:
             for samples in columns.values():
                 samples.pop()
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns.get("time")
-    if time is None or any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise BadWaveform(f"{path} has no rising time column")
+    steps = columns.get(scale)
+    if steps is None or any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise BadWaveform(f"{path} has no rising {scale} column")
     return columns
 
 
