@@ -85,7 +85,7 @@ The datasheet is `doc/datasheet.md`.
 One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.9 s of CPU time in ngspice, and
 `wake_slow` 15.8 s, measured by rerunning the decks of an earlier signoff run under `time` on one core. The signoff run of `signoff/maiden_bias.toml` took 10.0 minutes on 8 cores (68 CPU minutes), planted faults
 included, and each of the three drawn blocks' configurations under 10 seconds. The last whole `.ci/run`, in fresh clones with an empty HOME, took
-11.5 minutes on 8 cores beside the specification's shared folder and 12.2 minutes with nothing beside it.
+11.4 minutes on 8 cores beside the specification's shared folder and 11.0 minutes with nothing beside it.
 
 ## Drawn blocks
 
