@@ -12,8 +12,8 @@ cload_vcp vcp vdd 1.5p
 * Start-up copy
 ipull 0 st_copy pwl(0 0 3u 0 3.001u {i_pullup})
 cstart st_copy 0 {c_start}
-xdischarge st_copy vgn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xinjector vbp st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdischarge st_copy vgn 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ the size of the start-up discharge xmd
+xinjector vbp st_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the size of the start-up injector xmi
 
 .include ../../benches/copies.spice
 xcore_copy xcore.ns core_copy_top core_copy core_resistor_copy
