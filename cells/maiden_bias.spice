@@ -12,7 +12,7 @@ xstartup vdd vss vgn vbp mb_startup
 * Trim, mirror and comparator
 xtrim vdd vss vbp vcp itrim code0 code1 code2 code3 code4 code5 code6 code7
 + codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 done doneb mb_trim
-xmirror vdd vss itrim rsense iout mb_mirror
+xmirror vdd vss itrim done doneb rsense iout mb_mirror
 xcomparator vdd vss vbp vcp rsense vref clk_latch cmp_en cmp mb_comparator
 xclock_gate clk cmp_en vss vss vdd vdd clk_latch sky130_fd_sc_hd__and2_1
 

@@ -1,9 +1,12 @@
-* mb_mirror: sense and output mirror
-.subckt mb_mirror vdd vss itrim rsense iout
+* mb_mirror: output mirror, one copy steered to rsense during the search and to iout after it
+.subckt mb_mirror vdd vss itrim done doneb rsense iout
 
 * NMOS input mirror, gain 4
-* lvt and W/L 2 keep itrim near 0.5 V for the trim array, and the small gate keeps itrim fast at 0.6 uA
-xndiode itrim itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt and W/L 2 keep itrim near 0.5 V for the trim array, and the small gate keeps itrim fast at 0.6 uA.
+* The diode has a cascode of its own on nbias, so its drain sits where the cascode holds fold. Without it the
+* two drains part by 0.1 to 0.2 V as itrim moves, and the transfer bent by 1.5% at codes 64 and 255.
+xndiode ndiode_drain itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndiodecas itrim nbias ndiode_drain vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of xncas, same density
 xnmirror1 fold itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 1 of 4
 xnmirror2 fold itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 2 of 4
 xnmirror3 fold itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit 3 of 4
@@ -11,27 +14,36 @@ xnmirror4 fold itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16
 xncas pgate nbias fold vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 8 at 10 uA, L 2 for enough gain to pin fold against vdd
 
 * PMOS diode
-* Four units of two fingers with the copies' W/L on one eighth of their gate area, so pgate carries
-* little more than the copies. W is 2.1 rather than 2.5 because the short fingers conduct more per square.
-xpdiode1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 m=2 mult=2
-xpdiode2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 m=2 mult=2
-xpdiode3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 m=2 mult=2
-xpdiode4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 m=2 mult=2
-
-* sense copy
-* Eight fingers of 10/6.66 give 533 um2 for the copy ratio and W/L 12 (Vov 0.2 V at tt) for a fast pgate.
-xsense1 sense_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-xsense2 sense_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-xsense3 sense_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-xsense4 sense_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-xsensecas rsense pbias sense_drain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2 $ copy W/L, short L for a light pbias load
+* Eight fingers of the copy's own 10/6.66, so the transfer stays a plain ratio over the trim range. The copy's
+* drain sits 0.15 to 0.3 V below the diode's and moves with pbias, which L 6.66 keeps under 0.5% of transfer
+* bend at codes 64 and 255. 10 uA keeps pgate's time constant near 60 ns.
+xpdiode1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+xpdiode2 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+xpdiode3 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+xpdiode4 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 
 * output copy
-xout1 out_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ same as the sense copy
+* Eight fingers of 10/6.66, 533 um2 for matching against the diode and W/L 12 (Vov 0.2 V at tt)
+xout1 out_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 xout2 out_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 xout3 out_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 xout4 out_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
-xoutcas iout pbias out_drain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2 $ same as the sense cascode
+
+* steering cascodes
+* The copy's drain feeds both. The one whose gate sits at pbias carries the whole current, and the other,
+* with its gate at vdd, is off, so no switch sits in series with either output.
+xsensecas rsense sense_gate out_drain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2 $ copy W/L, short L for a light pbias load
+xoutcas iout out_gate out_drain vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 mult=2 $ same as the sense cascode
+
+* cascode gate steering
+* Transmission gates pass pbias, which sits near mid-supply where a lone PMOS pass device barely conducts at
+* ss_cold. L 0.5 keeps their leakage off pbias at ff_hot. The pull-ups hold the idle gate at vdd.
+xsense_pass_n sense_gate doneb pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while done is low
+xsense_pass_p sense_gate done pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while done is low
+xsense_off sense_gate doneb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense cascode off once done
+xout_pass_n out_gate done pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on once done
+xout_pass_p out_gate doneb pbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on once done
+xout_off out_gate done vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output cascode off during the search
 
 * PMOS cascode bias
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, Vsg one cascode Vsg plus about 0.45 V

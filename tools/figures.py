@@ -28,7 +28,9 @@ KICK_SUPPLY_AT = 1e-6
 # Mirror bench: currents are taken 0.5 us before the end, because a source current at the last time point
 # carries integration noise.
 FOLD_AT = 19.5e-6
-SENSE_RESISTOR = 60e3
+# Steering bench: the rsense current over the 2 us before done, the iout current over the last 2 us of the run
+STEER_WINDOW = 2e-6
+STEER_GUARD = 0.1e-6
 # Core ramp bench: currents averaged over the last 100 us, after the ramp
 RAMP_WINDOW = 100e-6
 # Core block bench: currents averaged over the last 5 us
@@ -254,7 +256,7 @@ def kick_figures(columns):
 
 
 def fold_figures(columns):
-    """Mirror bench: the smallest Vds - Vdsat over the devices written, and the two copy currents."""
+    """Mirror bench: the smallest Vds - Vdsat over the devices written, and the output current."""
     time = column(columns, "time")
     drains = sorted(name[:-len("[vds]")] for name in columns if name.endswith("[vds]"))
     saturations = sorted(name[:-len("[vdsat]")] for name in columns if name.endswith("[vdsat]"))
@@ -262,15 +264,29 @@ def fold_figures(columns):
         raise BadWaveform("the devices' vds and vdsat do not come in pairs")
     margin = min(abs(columns[f"{device}[vds]"][-1]) - abs(columns[f"{device}[vdsat]"][-1]) for device in drains)
     output = interpolate(time, column(columns, "i(vout)"), FOLD_AT)
-    sense = interpolate(time, column(columns, "v(rsense)"), FOLD_AT) / SENSE_RESISTOR
-    if sense <= 0 or output <= 0:
-        raise BadWaveform("a copy carries no current")
+    if output <= 0:
+        raise BadWaveform("the output carries no current")
     return {
         "fold_margin_mv": margin * 1e3,
         "iout_ua": output * 1e6,
-        "isense_ua": sense * 1e6,
-        "ratio_err_pct": 100 * (output / sense - 1),
         "idd_ua": -interpolate(time, column(columns, "i(vsupply)"), FOLD_AT) * 1e6,
+    }
+
+
+def steer_figures(columns):
+    """Steering bench: the copy's current out of rsense before done against its current out of iout after."""
+    time = column(columns, "time")
+    done = column(columns, "done_s")[0]
+    if done - STEER_WINDOW - STEER_GUARD < time[0] or done + STEER_WINDOW > time[-1]:
+        raise BadWaveform(f"done at {done * 1e6:.4g} us leaves no window on one side of it")
+    sense = average(time, column(columns, "i(vsense)"), done - STEER_WINDOW - STEER_GUARD, done - STEER_GUARD)
+    output = average(time, column(columns, "i(vout)"), time[-1] - STEER_WINDOW, time[-1])
+    if sense <= 0 or output <= 0:
+        raise BadWaveform("an output carries no current while steered to")
+    return {
+        "steer_err_pct": 100 * (output / sense - 1),
+        "isense_ua": sense * 1e6,
+        "iout_ua": output * 1e6,
     }
 
 
@@ -309,13 +325,13 @@ def startup_figures(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "fold", "ramp", "block", "startup"])
+    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "fold", "steer", "ramp", "block", "startup"])
     parser.add_argument("file", nargs="?", help="the wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     file = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures,
-                   "fold": fold_figures, "ramp": ramp_figures, "block": block_figures,
+                   "fold": fold_figures, "steer": steer_figures, "ramp": ramp_figures, "block": block_figures,
                    "startup": startup_figures}[args.bench]
         figures = measure(read_waveforms(file))
     except BadWaveform as error:
