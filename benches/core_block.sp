@@ -3,9 +3,9 @@ Maiden-bias core alone from its live operating point, with the trim array gates 
 * measures the untrimmed current. Start-up from a supply ramp is shown by core_ramp with mb_startup.
 vsup vdd 0 {vdd}
 xcore vdd 0 vbp vcp vgn vgn mb_core
-* trim array gates at code 128 (trim_gate_load)
-cload_vbp vbp 0 20p
-cload_vcp vcp 0 1.5p
+* trim array gates at code 128 (trim_gate_load), returned to vdd as the array's PMOS gates are
+cload_vbp vbp vdd 20p
+cload_vcp vcp vdd 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns
 .include copies.spice

@@ -267,15 +267,15 @@ def test_missing_latch_clock_fails(tmp_path):
         figures.kick_figures(figures.read_waveforms(path))
 
 
-def fold_file(tmp_path, margins, current=10e-6, sense=10e-6):
+def fold_file(tmp_path, margins, current=10e-6):
     """Devices with |vds| - |vdsat| of the given margins (V) at the end; pfets carry negative values."""
-    names = ["time", "v(rsense)", "i(vout)", "i(vsupply)"]
+    names = ["time", "i(vout)", "i(vsupply)"]
     for number, _ in enumerate(margins):
         names += [f"@m.xdut.x{number}.msky130_fd_pr__pfet_01v8_lvt[vds]", f"@m.xdut.x{number}.msky130_fd_pr__pfet_01v8_lvt[vdsat]"]
     rows = []
     for index in range(201):
         t = index * 0.1e-6
-        row = [t, sense * 60e3, current, -31e-6]
+        row = [t, current, -31e-6]
         for margin in margins:
             row += [-(0.2 + margin) if t > 15e-6 else -0.05, -0.2]
         rows.append(row)
@@ -288,12 +288,15 @@ def test_fold_takes_the_smallest_margin_in_either_order(tmp_path, margins):
     assert result["fold_margin_mv"] == pytest.approx(120, abs=0.01)
 
 
-def test_fold_currents_and_ratio(tmp_path):
-    result = figures.fold_figures(figures.read_waveforms(fold_file(tmp_path, [0.2], current=10.1e-6, sense=10e-6)))
+def test_fold_currents(tmp_path):
+    result = figures.fold_figures(figures.read_waveforms(fold_file(tmp_path, [0.2], current=10.1e-6)))
     assert result["iout_ua"] == pytest.approx(10.1, rel=1e-6)
-    assert result["isense_ua"] == pytest.approx(10.0, rel=1e-6)
-    assert result["ratio_err_pct"] == pytest.approx(1.0, rel=1e-4)
     assert result["idd_ua"] == pytest.approx(31, rel=1e-6)
+
+
+def test_fold_without_output_current_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no current"):
+        figures.fold_figures(figures.read_waveforms(fold_file(tmp_path, [0.2], current=0.0)))
 
 
 def test_fold_without_vdsat_fails(tmp_path):
@@ -302,6 +305,116 @@ def test_fold_without_vdsat_fails(tmp_path):
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
     with pytest.raises(figures.BadWaveform, match="pairs"):
         figures.fold_figures(figures.read_waveforms(path))
+
+
+def decision_rows(delays, turn_over=None, step=0.25e-9):
+    """Latch clock falling at k + 0.5 us for k = 1 to len(delays), cmp turning over `delays[k]` after each fall
+    (in 0.2 ns), except for the decisions listed in turn_over as False, which leave cmp where it was."""
+    turn_over = turn_over or [True] * len(delays)
+    falls = [k * 1e-6 + 0.5e-6 for k in range(1, len(delays) + 1)]
+    rows, level = [], 0.0
+    for index in range(int(round((falls[-1] + 0.6e-6) / step)) + 1):
+        t = index * step
+        clock = 1.8 if any(k * 1e-6 <= t < k * 1e-6 + 0.5e-6 for k in range(1, len(delays) + 1)) else 0.0
+        flips = [n for n, fall in enumerate(falls) if turn_over[n] and t >= fall + delays[n]]
+        cmp = 1.8 * (len(flips) % 2)
+        last = flips[-1] if flips else None
+        if last is not None and t < falls[last] + delays[last] + 0.2e-9:
+            share = (t - falls[last] - delays[last]) / 0.2e-9
+            cmp = (1.8 - cmp) + (cmp - (1.8 - cmp)) * share
+        rows.append([t, 1.8, clock, cmp])
+    return rows
+
+
+def decision(tmp_path, delays, **options):
+    path = write(tmp_path / "decision.txt", ["time", "v(vdd)", "v(clk)", "v(cmp)"], decision_rows(delays, **options))
+    return figures.decision_figures(figures.read_waveforms(path))
+
+
+@pytest.mark.parametrize("delays", [[5e-9, 3e-9, 40e-9, 6e-9], [5e-9, 40e-9, 6e-9, 3e-9]])
+def test_decision_takes_the_slowest_in_either_order(tmp_path, delays):
+    result = decision(tmp_path, delays)
+    assert result["decide_max_ns"] == pytest.approx(40.1, abs=0.3)
+    assert result["decide_min_ns"] == pytest.approx(3.1, abs=0.3)
+    assert result["decisions"] == 3
+
+
+def test_decision_leaves_the_first_untimed(tmp_path):
+    result = decision(tmp_path, [90e-9, 4e-9, 4e-9], turn_over=[False, True, True])
+    assert result["decide_max_ns"] == pytest.approx(4.1, abs=0.3)
+
+
+def test_decision_that_does_not_turn_over_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="did not turn over"):
+        decision(tmp_path, [4e-9, 4e-9, 4e-9, 4e-9], turn_over=[True, True, False, True])
+
+
+def test_decision_without_a_clock_fails(tmp_path):
+    rows = [[row[0], row[1], 0.0, row[3]] for row in decision_rows([4e-9, 4e-9])]
+    path = write(tmp_path / "decision.txt", ["time", "v(vdd)", "v(clk)", "v(cmp)"], rows)
+    with pytest.raises(figures.BadWaveform, match="too few"):
+        figures.decision_figures(figures.read_waveforms(path))
+
+
+def steer_file(tmp_path, sense, output, done_at=12e-6, end=24e-6):
+    """The copy's current at rsense until done, then at iout after a 0.3 us swap."""
+    rows = []
+    for index in range(int(round(end / 10e-9)) + 1):
+        t = index * 10e-9
+        rows.append([t, done_at, sense if t < done_at else 0.0, output if t > done_at + 0.3e-6 else 0.0, -48e-6])
+    return write(tmp_path / "steer.txt", ["time", "done_s", "i(vsense)", "i(vout)", "i(vsupply)"], rows)
+
+
+@pytest.mark.parametrize("sense, output, expected", [(10e-6, 10.01e-6, 0.1), (10.01e-6, 10e-6, -0.0999)])
+def test_steer_error_keeps_its_sign(tmp_path, sense, output, expected):
+    result = figures.steer_figures(figures.read_waveforms(steer_file(tmp_path, sense, output)))
+    assert result["steer_err_pct"] == pytest.approx(expected, abs=1e-3)
+    assert result["isense_ua"] == pytest.approx(sense * 1e6, rel=1e-6)
+
+
+def test_steer_without_a_window_before_done_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no window"):
+        figures.steer_figures(figures.read_waveforms(steer_file(tmp_path, 10e-6, 10e-6, done_at=1e-6)))
+
+
+def test_steer_to_a_dead_output_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no current"):
+        figures.steer_figures(figures.read_waveforms(steer_file(tmp_path, 10e-6, 0.0)))
+
+
+def transfer_file(tmp_path, currents, code64_at=14e-6, code255_at=20e-6, end=26e-6):
+    rows = []
+    for index in range(int(round(end / 10e-9)) + 1):
+        t = index * 10e-9
+        code = 128 if t < code64_at else 64 if t < code255_at else 255
+        rows.append([t, code64_at, code255_at, currents[code]])
+    return write(tmp_path / "transfer.txt", ["time", "code64_s", "code255_s", "i(vsense)"], rows)
+
+
+def test_transfer_of_a_proportional_trim(tmp_path):
+    result = figures.transfer_figures(figures.read_waveforms(transfer_file(tmp_path, {128: 10e-6, 64: 5e-6, 255: 255 / 128 * 10e-6})))
+    assert result["linearity_err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high, worst", [(4.9e-6, 19.92e-6 * 1.01, -2.0), (5.05e-6, 19.92e-6 * 0.97, -3.0)])
+def test_transfer_takes_the_larger_error_with_its_sign(tmp_path, low, high, worst):
+    currents = {128: 10e-6, 64: low, 255: high}
+    result = figures.transfer_figures(figures.read_waveforms(transfer_file(tmp_path, currents)))
+    assert result["linearity_err_pct"] == pytest.approx(worst, abs=0.01)
+
+
+def test_transfer_of_a_power_law(tmp_path):
+    # The old mirror: code 64 gave 4.44 uA and code 255 gave 22.25 uA against 10.06 uA at code 128.
+    currents = {128: 10.06e-6, 64: 4.44e-6, 255: 22.25e-6}
+    result = figures.transfer_figures(figures.read_waveforms(transfer_file(tmp_path, currents)))
+    assert result["err_64_pct"] == pytest.approx(100 * (4.44 / 5.03 - 1), abs=0.01)
+    assert result["err_255_pct"] == pytest.approx(100 * (22.25 / (10.06 * 255 / 128) - 1), abs=0.01)
+    assert result["linearity_err_pct"] == result["err_64_pct"]
+
+
+def test_transfer_with_its_steps_out_of_order_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no window"):
+        figures.transfer_figures(figures.read_waveforms(transfer_file(tmp_path, {128: 1e-5, 64: 5e-6, 255: 2e-5}, code64_at=20e-6, code255_at=14e-6)))
 
 
 def ramp_rows(core, startup):

@@ -87,8 +87,31 @@ def test_crossings_keep_each_run_and_its_failure(tmp_path):
         (run / "post.log").write_text(text)
     table = records.crossings_table(tmp_path, ["startup_block"])
     assert table[("startup_block", "ss_cold_low_rc")] == {"pullup_na": 30.5}
-    text = records.write_crossings(table, "make crossings", ["row startup_current, met: 30.5 nA"])
+    corners = [{"name": "ss_cold_low_rc", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low"}]
+    text = records.write_crossings(table, "make crossings", ["row startup_current, met: 30.5 nA"], corners)
     assert "no figure: the run failed" in text and "row startup_current" in text
+    assert "- ss_cold_low_rc (ss, 1.62 V, -40 C, low resistance and capacitance)" in text
+
+
+def test_crossing_corners_come_from_the_configuration(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.62\ntemp = 85\nres = "high"\ncap = "high"\n')
+    assert records.crossing_corners(path) == [{"name": "ss_hot", "process": "ss", "vdd": 1.62, "temp": 85,
+                                                "res": "high", "cap": "high"}]
+
+
+@pytest.mark.parametrize("text, message", [("", "adds no corner"), ("[[corner]]\nname = 'x'\n", "lacks"),
+                                           ("[[corner\n", "not TOML")])
+def test_crossing_corners_refuse_a_bad_configuration(tmp_path, text, message):
+    path = tmp_path / "crossings.toml"
+    path.write_text(text)
+    with pytest.raises(records.BadRecord, match=message):
+        records.crossing_corners(path)
+
+
+def test_crossing_corners_of_a_missing_configuration_fail(tmp_path):
+    with pytest.raises(records.BadRecord, match="missing"):
+        records.crossing_corners(tmp_path / "none.toml")
 
 
 def test_main_without_the_log_fails(tmp_path, capsys):

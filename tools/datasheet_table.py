@@ -90,10 +90,16 @@ def table(run):
     nominal("Crossing to ready, 20 ns ramp (us)", "wake_fast", "t_ready_us", 2, f"wake_fast, {both}")
     nominal("Crossing to ready, 20 us ramp (us)", "wake_slow", "t_ready_us", 2, f"wake_slow, {both}")
     nominal("Supply current after calibration (uA)", "wake_fast", "idd_ua", 1, f"wake_fast, {both}")
+    nominal("Output at code 64 against code/128 of code 128, code held (%)", "trim_transfer", "err_64_pct", 2,
+            f"trim_transfer, {both}")
+    nominal("Output at code 255 against code/128 of code 128, code held (%)", "trim_transfer", "err_255_pct", 2,
+            f"trim_transfer, {both}")
     nominal("Core start-up time after the crossing (us)", "wake_fast", "core_start_us", 2, f"wake_fast, {both}")
     nominal("Core current, 2 ms ramp (uA)", "core_ramp", "i_core_ua", 3, "core_ramp, extracted")
     nominal("Start-up branch current once live (nA)", "core_ramp", "i_startup_na", 1, "core_ramp, extracted")
     mismatch("Comparator offset (mV)", "comparator_offset", "offset_mv", 2, f"comparator_offset, {both}")
+    nominal("Comparator decision time, 1.2 mV overdrive (ns)", "comparator_decision", "decide_max_ns", 1,
+            f"comparator_decision, {both}")
     nominal("Model start-up time (us)", "model_startup", "model_start_us", 2, "model_startup, model")
     nominal("Model start-up time against the transistors (%)", "model_startup", "startup_err_pct", 2,
             "model_startup, model against wake on the 20 ns ramp")

@@ -25,12 +25,19 @@ KICK_AFTER_EDGE = 20e-9
 KICK_STEADY = 300e-9
 KICK_STILL = 50e-6
 KICK_SUPPLY_AT = 1e-6
+# Decision bench: every decision after the first turns the output over, within half a clock period of the
+# falling edge. The first only sets the set-reset latch from its power-up state, which may already agree.
+DECISION_PERIOD = 1e-6
+DECISION_UNTIMED = 1
 # Mirror bench: currents are taken 0.5 us before the end, because a source current at the last time point
 # carries integration noise.
 FOLD_AT = 19.5e-6
 # Steering bench: the rsense current over the 2 us before done, the iout current over the last 2 us of the run
 STEER_WINDOW = 2e-6
 STEER_GUARD = 0.1e-6
+# Trim transfer bench: codes 128, 64 and 255 in turn, each read over 2 us that end 0.1 us before the next
+TRANSFER_WINDOW = 2e-6
+TRANSFER_GUARD = 0.1e-6
 # Core ramp bench: currents averaged over the last 100 us, after the ramp
 RAMP_WINDOW = 100e-6
 # Core block bench: currents averaged over the last 5 us
@@ -255,6 +262,24 @@ def kick_figures(columns):
     }
 
 
+def decision_figures(columns):
+    """Decision bench: from each falling edge of the latch clock to the output crossing half the supply."""
+    time = column(columns, "time")
+    vdd = interpolate(time, column(columns, "v(vdd)"), KICK_SUPPLY_AT)
+    clock, decision = column(columns, "v(clk)"), column(columns, "v(cmp)")
+    falls = crossings(time, clock, vdd / 2, False)[DECISION_UNTIMED:]
+    if not falls:
+        raise BadWaveform("the latch clock fell too few times to time a decision")
+    turns = sorted(crossings(time, decision, vdd / 2, True) + crossings(time, decision, vdd / 2, False))
+    delays = []
+    for fall in falls:
+        answer = next((turn for turn in turns if fall < turn < fall + DECISION_PERIOD / 2), None)
+        if answer is None:
+            raise BadWaveform(f"the output did not turn over after the clock fell at {fall * 1e6:.4g} us")
+        delays.append(answer - fall)
+    return {"decide_max_ns": max(delays) * 1e9, "decide_min_ns": min(delays) * 1e9, "decisions": len(delays)}
+
+
 def fold_figures(columns):
     """Mirror bench: the smallest Vds - Vdsat over the devices written, and the output current."""
     time = column(columns, "time")
@@ -287,6 +312,26 @@ def steer_figures(columns):
         "steer_err_pct": 100 * (output / sense - 1),
         "isense_ua": sense * 1e6,
         "iout_ua": output * 1e6,
+    }
+
+
+def transfer_figures(columns):
+    """Trim transfer bench: the currents at codes 64 and 255 against code/128 of the current at code 128."""
+    time = column(columns, "time")
+    sense = column(columns, "i(vsense)")
+    ends = {128: column(columns, "code64_s")[0], 64: column(columns, "code255_s")[0], 255: time[-1]}
+    if not time[0] + TRANSFER_WINDOW <= ends[128] < ends[64] - TRANSFER_WINDOW < ends[255] - 2 * TRANSFER_WINDOW:
+        raise BadWaveform("the code changes leave no window for each code")
+    current = {code: average(time, sense, end - TRANSFER_GUARD - TRANSFER_WINDOW, end - TRANSFER_GUARD)
+               for code, end in ends.items()}
+    if current[128] <= 0:
+        raise BadWaveform(f"the copy carries no current at code 128 ({current[128]:.4g} A)")
+    errors = {code: 100 * (current[code] / (current[128] * code / 128) - 1) for code in (64, 255)}
+    return {
+        "linearity_err_pct": max(errors.values(), key=abs),
+        "err_64_pct": errors[64],
+        "err_255_pct": errors[255],
+        **{f"i_{code}_ua": value * 1e6 for code, value in current.items()},
     }
 
 
@@ -325,13 +370,13 @@ def startup_figures(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "fold", "steer", "ramp", "block", "startup"])
+    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "transfer", "ramp", "block", "startup"])
     parser.add_argument("file", nargs="?", help="the wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     file = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
-        measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures,
-                   "fold": fold_figures, "steer": steer_figures, "ramp": ramp_figures, "block": block_figures,
+        measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures, "decision": decision_figures,
+                   "fold": fold_figures, "steer": steer_figures, "transfer": transfer_figures, "ramp": ramp_figures, "block": block_figures,
                    "startup": startup_figures}[args.bench]
         figures = measure(read_waveforms(file))
     except BadWaveform as error:

@@ -2,21 +2,23 @@
 
 Maiden-bias is a self-calibrating 10 uA bias current generator for a duty-cycled 2.4 GHz wake-up receiver on
 SKY130. A self-biased beta multiplier with low-voltage cascodes and a minimal-power start-up makes a core current
-that is only roughly right. An 8-bit PMOS trim mirror scales it, a PMOS-input StrongARM comparator checks a copy
-of the scaled current in an outside 60 kOhm precision resistor against 0.6 V, and a SAR trim search in
-SystemVerilog finds the code at every wake. The cascoded output mirror then holds that code until the next wake,
-so the trim follows process, resistor spread and the temperature of the moment.
+that is only roughly right. An 8-bit PMOS trim mirror scales it, and a cascoded output mirror copies the scaled current. During
+the search the copy's current is steered into an outside 60 kOhm precision resistor, where a PMOS-input
+StrongARM comparator checks it against 0.6 V, and a SAR trim search in SystemVerilog finds the code at every wake.
+When the search is done the same copy is steered to the output and holds that code until the next wake, so the
+comparator judges the very device that drives the load, and the trim follows process, resistor spread and the
+temperature of the moment.
 
 ```
              vdd
               |
    +----------+-----------+---------------------------+
    |          |           |                           |
- mb_startup  mb_core ---vbp,vcp---> mb_trim ---itrim---> mb_mirror ---> iout (10 uA, held at 0.6 V)
-   st node    beta multiplier        8 bits + half step     |
-   |  ^        res_high_po, K = 4     ^ code, done          +-----> rsense ---60k (bench)--- vss
-   |  +--vgn--+                       |                     |
-   +--inject vbp                      |                 mb_comparator <--- vref 0.6 V (bench)
+ mb_startup  mb_core ---vbp,vcp---> mb_trim ---itrim---> mb_mirror --(done high)--> iout (10 uA, held at 0.6 V)
+   st node    beta multiplier        8 bits + half step     |  one copy, two steered cascodes
+   |  ^        res_high_po, K = 4     ^ code, done          +--(done low)--> rsense ---60k (bench)--- vss
+   |  +--vgn--+                       |                                      |
+   +--inject vbp                      |                          mb_comparator <--- vref 0.6 V (bench)
                                   mb_sar (SystemVerilog) <--- cmp ---+
                                    clk 1 MHz, wake (bench)
 ```
@@ -117,8 +119,8 @@ via that joins the output cascode to the `iout` strap left out) fails LVS of `si
 | `clk` | input | 1 MHz from the bench |
 | `wake` | input | Rises once VDD has crossed 1.62 V. Low holds the SAR in reset with code 0. |
 | `vref` | input | 0.6 V from the bench |
-| `rsense` | output | Sense copy of the trimmed current, into a 60 kOhm resistor to `vss`. At most 3 pF of pad, lead and resistor outside the chip. |
-| `iout` | output | 10 uA sourced into a load near 0.6 V |
+| `rsense` | output | The output copy's current while `done` is low (during the search), into a 60 kOhm resistor to `vss`. At most 3 pF of pad, lead and resistor outside the chip. Nothing once `done` is high. |
+| `iout` | output | 10 uA sourced into a load near 0.6 V once `done` is high. Nothing before. |
 | `done` | output | Search finished, code held |
 | `code0` to `code7` | output | Trim code. 0 or 255 with `done` high means that the trim reached the end of its range. |
 
