@@ -14,9 +14,9 @@
       .rsense(rsense), .iout(iout), .done(done), .code(code)
   );
 
-  // done rises on the 27th rising clock edge after wake: 2 synchroniser edges, the edge at which the SAR
-  // leaves reset and loads 128 (it still sees wake_sync low on the second), WAIT_CYCLES + 1 = 11 for the first
-  // trial, 2 x 6 for bits 6..1 and 1 for bit 0, so 2 + 1 + 11 + 12 + 1.
+  // Rising clock edge after wake on which done rises: 2 synchroniser edges, the edge at which the SAR leaves
+  // reset and loads 128 (it still sees wake_sync low on the second), WAIT_CYCLES + 1 for the first trial, 2 x 6
+  // for bits 6..1 and 1 for bit 0. That is edge 27 at the default wait of 10, and edge 17 with no wait.
   localparam int DONE_EDGE = 2 + 1 + (WAIT_CYCLES + 1) + 2 * 6 + 1;
 
   // Clock, its rising edges 5 ns before the crossing of a ramp that starts on a whole period

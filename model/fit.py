@@ -20,13 +20,20 @@ CORE_WINDOW = 5e-6
 # Trim run: code 128 over 5 to 10 us, done high over 15 to 20 us
 TRIM_CODE = (5e-6, 10e-6)
 TRIM_DONE = (15e-6, 20e-6)
-# Mirror run: the input sits at MIRROR_CURRENT, where a calibrated output of 10 uA puts it, and steps up by 5% at
-# 10 us; levels over 5 to 10 us and 15 to 20 us
+# Mirror run: the input sits at MIRROR_CURRENT, where a calibrated output of 10 uA puts it, steps up by 5% at
+# 10 us and back at 30 us, and done rises at 20 us. The sense side is read over 5 to 10 us and 15 to 20 us, the
+# output side over 25 to 30 us and 35 to 40 us.
 MIRROR_CURRENT = 2.5e-6
-MIRROR_STEP_AT = 10e-6
 MIRROR_STEP = 0.05
-MIRROR_BEFORE = (5e-6, 10e-6)
-MIRROR_AFTER = (15e-6, 20e-6)
+MIRROR_STEP_UP_AT = 10e-6
+MIRROR_STEP_DOWN_AT = 30e-6
+SENSE_LOW = (5e-6, 10e-6)
+SENSE_HIGH = (15e-6, 20e-6)
+OUTPUT_HIGH = (25e-6, 30e-6)
+OUTPUT_LOW = (35e-6, 40e-6)
+# The side that is steered off must carry less than this fraction of the copy, and the two sides' gains must
+# agree within it, for one gain to stand for both
+STEER_TOLERANCE = 0.005
 SENSE_RESISTOR = 60e3
 SENSE_CAPACITOR = 3e-12
 
@@ -97,12 +104,12 @@ def fit_trim(columns):
     return {"TRIM_GAIN": at_code / core, "HALF_UNIT": (with_done - at_code) / (at_code / 128)}
 
 
-def step_time(time, values, before, after, fraction):
-    """Time after the mirror's input step at which values pass the given fraction of their step."""
+def step_time(time, values, before, after, fraction, at):
+    """Time after a step at `at` at which values pass the given fraction of their step."""
     level = before + fraction * (after - before)
     if after > before:
-        return first_rise(time, values, level, MIRROR_STEP_AT)
-    return first_rise(time, [-v for v in values], -level, MIRROR_STEP_AT)
+        return first_rise(time, values, level, at)
+    return first_rise(time, [-v for v in values], -level, at)
 
 
 def two_pole_time(tau_1, tau_2, fraction):
@@ -123,23 +130,34 @@ def two_pole_time(tau_1, tau_2, fraction):
 
 
 def fit_mirror(columns, i_trim):
-    """Gains of the output and sense copies at i_trim, the power law of their current about it, the mirror's time
-    constant and its own capacitance on rsense."""
+    """Gain of the one copy at i_trim, the power law of its current about it, its time constant and the mirror's
+    own capacitance on rsense. The copy feeds rsense while done is low and iout once done is high."""
     time = column(columns, "time")
     output = column(columns, "i(vout)")
-    sense = column(columns, "v(rsense)")
-    out_before, out_after = average(time, output, *MIRROR_BEFORE), average(time, output, *MIRROR_AFTER)
-    sense_before, sense_after = average(time, sense, *MIRROR_BEFORE), average(time, sense, *MIRROR_AFTER)
-    if out_before <= 0 or sense_before <= 0 or out_after <= out_before or sense_after <= sense_before:
-        raise BadWaveform("the mirror does not follow its input step")
+    sense = [value / SENSE_RESISTOR for value in column(columns, "v(rsense)")]
+    sense_low, sense_high = average(time, sense, *SENSE_LOW), average(time, sense, *SENSE_HIGH)
+    out_high, out_low = average(time, output, *OUTPUT_HIGH), average(time, output, *OUTPUT_LOW)
+    if not (0 < sense_low < sense_high and 0 < out_low < out_high):
+        raise BadWaveform("the mirror does not follow its input steps on both sides")
 
+    # Steering
+    out_before = average(time, output, *SENSE_LOW)
+    sense_after = average(time, sense, *OUTPUT_LOW)
+    if abs(out_before) > STEER_TOLERANCE * sense_low:
+        raise BadWaveform(f"iout carries {out_before:.4g} A while done is low")
+    if abs(sense_after) > STEER_TOLERANCE * out_low:
+        raise BadWaveform(f"rsense carries {sense_after:.4g} A once done is high")
+    if abs(out_low / sense_low - 1) > STEER_TOLERANCE:
+        raise BadWaveform(f"the copy gives {sense_low:.4g} A to rsense and {out_low:.4g} A to iout at one input")
+
+    # The output's step down gives the copy's own time constant, and the sense node's step up the RC behind it
     fraction = 1 - math.exp(-1)
-    out_time = step_time(time, output, out_before, out_after, fraction)
-    sense_time = step_time(time, sense, sense_before, sense_after, fraction)
+    out_time = step_time(time, output, out_high, out_low, fraction, MIRROR_STEP_DOWN_AT)
+    sense_time = step_time(time, sense, sense_low, sense_high, fraction, MIRROR_STEP_UP_AT)
     if out_time is None or sense_time is None:
         raise BadWaveform("the mirror never settled after its input step")
-    tau_mirror = out_time - MIRROR_STEP_AT
-    sense_delay = sense_time - MIRROR_STEP_AT
+    tau_mirror = out_time - MIRROR_STEP_DOWN_AT
+    sense_delay = sense_time - MIRROR_STEP_UP_AT
     if sense_delay <= tau_mirror:
         raise BadWaveform("the sense node answered faster than the mirror itself")
 
@@ -151,10 +169,12 @@ def fit_mirror(columns, i_trim):
             low = middle
         else:
             high = middle
-    c_own = math.sqrt(low * high) / SENSE_RESISTOR - SENSE_CAPACITOR
-    return {"OUT_GAIN": out_before / i_trim, "SENSE_GAIN": sense_before / SENSE_RESISTOR / i_trim,
-            "I_MIRROR_FIT": i_trim, "MIRROR_EXPONENT": math.log(out_after / out_before) / math.log(1 + MIRROR_STEP),
-            "TAU_MIRROR": tau_mirror, "C_SENSE_OWN": max(c_own, 0.0)}
+    c_chip = math.sqrt(low * high) / SENSE_RESISTOR - SENSE_CAPACITOR
+
+    step = math.log(1 + MIRROR_STEP)
+    exponent = (math.log(sense_high / sense_low) + math.log(out_high / out_low)) / (2 * step)
+    return {"COPY_GAIN": (sense_low + out_low) / (2 * i_trim), "I_MIRROR_FIT": i_trim, "MIRROR_EXPONENT": exponent,
+            "TAU_MIRROR": tau_mirror, "C_SENSE_CHIP": max(c_chip, 0.0)}
 
 
 def read_offset(log):
@@ -205,3 +225,35 @@ def startup_error_pct(model_us, transistor_us):
 def defparams(parameters, instance):
     """Verilog defparam lines that set the model's fitted values."""
     return "".join(f"defparam {instance}.{name} = {value:.6e};\n" for name, value in sorted(parameters.items()))
+
+
+DEFAULT = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^,\s]+)\s*,?\s*(//.*)?$", re.MULTILINE)
+
+
+def model_defaults(path):
+    """The real parameters of the model and their committed defaults, by name."""
+    text = Path(path).read_text() if Path(path).is_file() else None
+    if text is None:
+        raise BadWaveform(f"{path} is missing")
+    defaults = {}
+    for name, value, _ in DEFAULT.findall(text):
+        try:
+            defaults[name] = float(value)
+        except ValueError:
+            raise BadWaveform(f"{path}: the default of {name}, {value!r}, is not a number") from None
+    if not defaults:
+        raise BadWaveform(f"{path} declares no real parameter")
+    return defaults
+
+
+def stale_defaults(defaults, fitted, tolerance, floors=None):
+    """Names whose committed default is missing or lies further than tolerance (relative) from the fit. A floor
+    gives an absolute tolerance below which a value counts as equal, for values that sit near zero."""
+    floors = floors or {}
+    stale = []
+    for name, value in sorted(fitted.items()):
+        default = defaults.get(name)
+        limit = max(tolerance * abs(value), floors.get(name, 0.0))
+        if default is None or not abs(default - value) <= limit:
+            stale.append(name)
+    return stale

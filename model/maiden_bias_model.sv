@@ -6,30 +6,30 @@
 `timescale 1ns / 1ps
 
 module maiden_bias_model #(
-    // The defaults are the fit at tt from the drawn blocks' extracted netlists (model_startup).
+    // The defaults are the fit at tt on the schematic (model_startup's block runs), which
+    // tests/test_model_defaults.py refits and holds them to within 0.5%. The logic bench runs on them.
 
     // Start-up
     parameter real I_PULLUP        = 4.861e-8,   // A, pull-up current at VDD_FIT once the core is live
     parameter real VDD_FIT         = 1.8,        // V
     parameter real V_PULLUP        = 0.9061,     // V, supply at which the pull-up stack starts to conduct
-    parameter real T_STACK         = 3.059e-6,   // s, the stack charging its own channel before st moves
-    parameter real C_START         = 2.802e-14,  // F, start node
+    parameter real T_STACK         = 3.006e-6,   // s, the stack charging its own channel before st moves
+    parameter real C_START         = 2.429e-14,  // F, start node
     parameter real V_INJECT        = 0.6131,     // V, start node level at which the injector fires the core
 
     // Core
-    parameter real I_CORE          = 1.001e-5,   // A
-    parameter real T_CORE_DELAY    = 1.082e-6,   // s, from the injector firing to the core's rise
-    parameter real TAU_CORE        = 2.791e-7,   // s
+    parameter real I_CORE          = 1.0009e-5,  // A
+    parameter real T_CORE_DELAY    = 1.039e-6,   // s, from the injector firing to the core's rise
+    parameter real TAU_CORE        = 2.809e-7,   // s
 
-    // Trim array and mirrors
+    // Trim array and mirror
     parameter real TRIM_GAIN       = 0.2482,     // trim current at code 128 over the core current
     parameter real HALF_UNIT       = 0.5122,     // LSBs that the half-unit cell adds once done is high
-    parameter real OUT_GAIN        = 4.025,      // iout over the trim current, at I_MIRROR_FIT
-    parameter real SENSE_GAIN      = 4.025,      // rsense current over the trim current, at I_MIRROR_FIT
+    parameter real COPY_GAIN       = 3.991,      // copy current over the trim current, at I_MIRROR_FIT
     parameter real I_MIRROR_FIT    = 2.5e-6,     // A, trim current of a calibrated output
-    parameter real MIRROR_EXPONENT = 1.173,      // power law of the copies' current about I_MIRROR_FIT
-    parameter real TAU_MIRROR      = 8.732e-8,   // s
-    parameter real C_SENSE_OWN     = 0.0,        // F, the mirror's own capacitance on rsense
+    parameter real MIRROR_EXPONENT = 1.0025,     // power law of the copy's current about I_MIRROR_FIT, 1 for a ratio
+    parameter real TAU_MIRROR      = 7.221e-8,   // s
+    parameter real C_SENSE_CHIP    = 2.731e-13,  // F, mirror, comparator input and wiring on rsense
 
     // Comparator
     parameter real OFFSET          = 3.125e-5,   // V, sense minus vref at which the decision turns high
@@ -65,6 +65,7 @@ module maiden_bias_model #(
   real  i_pullup = 0.0;
   real  i_core = 0.0;
   real  i_trim = 0.0;
+  real  i_copy = 0.0;
   real  i_sense = 0.0;
 
   initial begin
@@ -106,12 +107,14 @@ module maiden_bias_model #(
     else
       i_core = 0.0;
 
-    // Trim array, code/128 of the core current, and the two mirror copies
+    // Trim array, code/128 of the core current, and the one mirror copy, steered to rsense during the search
+    // and to iout once done
     i_trim    = i_core * TRIM_GAIN * (real'(code) + (done ? HALF_UNIT : 0.0)) / 128.0;
     copy      = i_trim > 0.0 ? I_MIRROR_FIT * (i_trim / I_MIRROR_FIT) ** MIRROR_EXPONENT : 0.0;
-    iout      = settle(iout, OUT_GAIN * copy, TAU_MIRROR, dt);
-    i_sense   = settle(i_sense, SENSE_GAIN * copy, TAU_MIRROR, dt);
-    sense_tau = R_SENSE * (c_sense + C_SENSE_OWN);
+    i_copy    = settle(i_copy, COPY_GAIN * copy, TAU_MIRROR, dt);
+    iout      = done ? i_copy : 0.0;
+    i_sense   = done ? 0.0 : i_copy;
+    sense_tau = R_SENSE * (c_sense + C_SENSE_CHIP);
     rsense    = settle(rsense, i_sense * R_SENSE, sense_tau, dt);
   end
 

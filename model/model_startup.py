@@ -61,12 +61,9 @@ def run_model(folder, parameters, vdd):
     return fit.model_wake_figures(read_waveforms(folder / "model_wake.txt"))
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def fit_blocks(folder, vdd):
+    """The model's values from block runs in folder, each fitted before the next that needs its values."""
     decks = HERE / "decks"
-
-    # Block runs, each fitted before the next that needs its values
     parameters = {}
     simulate(folder, "startup", "Start-up block for the model fit", flatten(decks / "startup.spice"))
     parameters.update(fit.fit_startup(read_waveforms(folder / "startup.txt"), vdd))
@@ -85,6 +82,13 @@ def main():
     log = simulate(folder, "comparator", "Comparator block for the model fit",
                    flatten(ROOT / "benches" / "comparator_offset_parts.spice"))
     parameters.update(fit.read_offset(log))
+    return parameters
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    parameters = fit_blocks(folder, vdd)
 
     # The model, then the whole circuit on the same ramp as the reference
     model = run_model(folder, parameters, vdd)
@@ -112,11 +116,10 @@ def main():
         "fit_tau_core_us": parameters["TAU_CORE"] * 1e6,
         "fit_trim_gain": parameters["TRIM_GAIN"],
         "fit_half_unit_lsb": parameters["HALF_UNIT"],
-        "fit_out_gain": parameters["OUT_GAIN"],
-        "fit_sense_gain": parameters["SENSE_GAIN"],
+        "fit_copy_gain": parameters["COPY_GAIN"],
         "fit_mirror_exponent": parameters["MIRROR_EXPONENT"],
         "fit_tau_mirror_ns": parameters["TAU_MIRROR"] * 1e9,
-        "fit_c_sense_own_pf": parameters["C_SENSE_OWN"] * 1e12,
+        "fit_c_sense_chip_pf": parameters["C_SENSE_CHIP"] * 1e12,
         "fit_offset_mv": parameters["OFFSET"] * 1e3,
     }
     for name, value in figures.items():

@@ -78,7 +78,8 @@ module sar_bench;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // iout against the trial code at every decision, while following is set
+  // The copy against the trial code at every decision, while following is set. During the search it feeds
+  // rsense alone, so iout must carry nothing.
   bit  following = 1'b0;
   int  follow_misses = 0;
   string follow_first;
@@ -86,10 +87,11 @@ module sar_bench;
   always @(negedge clk)
     if (following && dut.cmp_en) begin : follow_check
       real ideal;
-      ideal = dut.OUT_GAIN * mirror_copy(trim_current(dut.i_core, code));
-      if (magnitude(iout - ideal) > 0.01 * ideal) begin
+      ideal = dut.COPY_GAIN * mirror_copy(trim_current(dut.i_core, code));
+      if (magnitude(dut.i_sense - ideal) > 0.01 * ideal || iout != 0.0) begin
         if (follow_misses == 0)
-          follow_first = $sformatf("iout %.4g uA at code %0d, ideal %.4g uA", iout * 1e6, code, ideal * 1e6);
+          follow_first = $sformatf("sense copy %.4g uA and iout %.4g uA at code %0d, ideal %.4g uA and 0",
+                                   dut.i_sense * 1e6, iout * 1e6, code, ideal * 1e6);
         follow_misses++;
       end
     end
@@ -104,25 +106,64 @@ module sar_bench;
   endfunction
 
   function automatic real settled_sense(input real core, input int trial);
-    return dut.SENSE_GAIN * mirror_copy(trim_current(core, trial)) * dut.R_SENSE;
+    return dut.COPY_GAIN * mirror_copy(trim_current(core, trial)) * dut.R_SENSE;
   endfunction
 
   // Core current that puts the threshold halfway between the settled sense voltages of codes k and k + 1.
-  // The copies follow a power law, so we solve for the scale of sense = scale * code ** exponent.
+  // The copy follows a power law, so we solve for the scale of sense = scale * code ** exponent.
   function automatic real core_between(input int k, input real offset);
     real exponent, scale;
     exponent = dut.MIRROR_EXPONENT;
     scale = 2.0 * (vref + offset) / (real'(k) ** exponent + real'(k + 1) ** exponent);
     return dut.I_MIRROR_FIT * 128.0 / dut.TRIM_GAIN
-           * (scale / (dut.R_SENSE * dut.SENSE_GAIN * dut.I_MIRROR_FIT)) ** (1.0 / exponent);
+           * (scale / (dut.R_SENSE * dut.COPY_GAIN * dut.I_MIRROR_FIT)) ** (1.0 / exponent);
   endfunction
 
-  function automatic int expected_code(input real core, input real offset);
+  // The code of a search whose every trial settles
+  function automatic int settled_code(input real core, input real offset);
     int best = 0;
     for (int trial = 0; trial < 256; trial++)
       if (settled_sense(core, trial) - vref <= offset) best = trial;
     return best;
   endfunction
+
+  // The code that the search reaches, with the sense node short of its settled value at each decision. The copy
+  // and the sense node are two first-order lags in series (TAU_MIRROR, then R_SENSE with its capacitance), so
+  // we carry both states across each trial in closed form. The first trial lasts WAIT_CYCLES + 1 cycles, those
+  // marked in LONG_TRIALS two and the others one, and each decision comes half a period before the trial ends.
+  // With WAIT_CYCLES at 0 a one-cycle first trial leaves about an eighth of the step on 3 pF, so codes just
+  // below 128 end on 128.
+  function automatic int expected_code(input real core, input real offset, input real c_sense);
+    real tau_copy, tau_sense, copy, sense, target;
+    int  trial, cycles;
+    tau_copy  = dut.TAU_MIRROR * 1e9;
+    tau_sense = dut.R_SENSE * (c_sense + dut.C_SENSE_CHIP) * 1e9;
+    // Equal time constants have a closed form of their own, which we avoid by parting them slightly
+    if (magnitude(tau_sense - tau_copy) < 1e-3 * tau_copy) tau_sense = 1.001 * tau_copy;
+    copy  = 0.0;
+    sense = 0.0;
+    trial = 0;
+    for (int index = 7; index >= 0; index--) begin
+      trial  = trial | (1 << index);
+      cycles = index == 7 ? WAIT_CYCLES + 1 : (dut.sar.LONG_TRIALS[index] ? 2 : 1);
+      target = settled_sense(core, trial) / dut.R_SENSE;
+      lag(copy, sense, target, tau_copy, tau_sense, (cycles - 0.5) * PERIOD_NS);
+      if (sense - vref > offset) trial = trial & ~(1 << index);
+      lag(copy, sense, target, tau_copy, tau_sense, 0.5 * PERIOD_NS);
+    end
+    return trial;
+  endfunction
+
+  // Copy current and sense voltage after time (ns) toward a copy current target
+  task automatic lag(inout real copy, inout real sense, input real target, input real tau_copy,
+                     input real tau_sense, input real time_ns);
+    real start, shared;
+    start  = copy - target;
+    shared = dut.R_SENSE * start * tau_copy / (tau_copy - tau_sense);
+    copy   = target + start * $exp(-time_ns / tau_copy);
+    sense  = target * dut.R_SENSE + (sense - target * dut.R_SENSE - shared) * $exp(-time_ns / tau_sense)
+             + shared * $exp(-time_ns / tau_copy);
+  endtask
 
   // Supply and wake
   task automatic power_down();
@@ -137,6 +178,35 @@ module sar_bench;
     #5;
     wake = 1'b1;
     wake_time = $realtime;
+  endtask
+
+  // Time from the supply ramp until the model's core is within 0.01% of its final current, from the model's
+  // start-up equations
+  function automatic real core_ready_ns();
+    real current;
+    current = dut.I_PULLUP * ((VDD - dut.V_PULLUP) / (dut.VDD_FIT - dut.V_PULLUP)) ** 2;
+    return RAMP_NS + 1e9 * (dut.T_STACK + dut.C_START * dut.V_INJECT / current + dut.T_CORE_DELAY
+                            + dut.TAU_CORE * $ln(1e4));
+  endfunction
+
+  // The first decision comes half a period before the end of the first trial, whose wait doubles as the
+  // core's. When that is too soon for the core, the supply comes up first and wake rises once the core has
+  // settled, and ready counts from wake instead of from the crossing.
+  localparam real FIRST_DECISION_NS = (ENABLE_EDGE + WAIT_CYCLES + 0.5) * PERIOD_NS;
+  bit warm_wake;
+
+  task automatic power_up(output real reference);
+    if (!warm_wake) begin
+      ramp_and_wake(reference);
+    end else begin
+      @(posedge clk);
+      for (int step = 1; step <= RAMP_NS; step++) begin
+        #1;
+        vdd = VDD * step / RAMP_NS;
+      end
+      #(core_ready_ns());
+      wake_up(reference);
+    end
   endtask
 
   // One search, from a wake that has just risen or rises within the first cycle
@@ -209,17 +279,17 @@ module sar_bench;
   // A fresh wake on a supply ramp, with the core current, offset and sense capacitance given
   task automatic fresh_search(input string scenario, input real core, input real offset, input real c_sense,
                               input int k);
-    real crossing;
+    real reference;
     int  expected;
     power_down();
     dut.i_core_set = core;
     dut.offset     = offset;
     dut.c_sense    = c_sense;
-    expected = expected_code(core, offset);
-    if (expected != k)
-      fail(scenario, $sformatf("bench arithmetic gives code %0d for k %0d", expected, k));
-    ramp_and_wake(crossing);
-    check_search(scenario, expected, crossing);
+    if (settled_code(core, offset) != k)
+      fail(scenario, $sformatf("bench arithmetic gives code %0d for k %0d", settled_code(core, offset), k));
+    expected = expected_code(core, offset, c_sense);
+    power_up(reference);
+    check_search(scenario, expected, reference);
   endtask
 
   // Scenarios
@@ -228,11 +298,14 @@ module sar_bench;
   int settle_codes[4] = '{1, 127, 128, 254};
 
   initial begin : scenarios
-    real offset, c_default, c_max, core, wake_time, crossing;
+    real offset, c_default, c_max, core, wake_time, reference;
     int  expected, first_code;
 
     offset    = dut.OFFSET;
     c_default = dut.C_SENSE;
+    warm_wake = FIRST_DECISION_NS < core_ready_ns();
+    if (warm_wake) $display("WAIT_CYCLES %0d: done on edge %0d, wake once the core has settled", WAIT_CYCLES, DONE_EDGE);
+    else $display("WAIT_CYCLES %0d: done on edge %0d, wake at the crossing", WAIT_CYCLES, DONE_EDGE);
     // 3 pF is the most the sense pin may carry outside the chip
     c_max = 3e-12;
 
@@ -262,9 +335,9 @@ module sar_bench;
     core = core_between(100, offset);
     dut.i_core_set = core;
     dut.offset     = offset;
-    expected = expected_code(core, offset);
-    ramp_and_wake(crossing);
-    repeat (15) @(posedge clk);
+    expected = expected_code(core, offset, c_default);
+    power_up(reference);
+    repeat (DONE_EDGE - 12) @(posedge clk);
     #250;
     if (code === 8'd0 || dut.cmp_en !== 1'b1)
       fail("abort", $sformatf("search expected running before wake falls, seen code %0d, cmp_en %b", code,

@@ -1,5 +1,6 @@
 // Trim transfer of the real-number model over all 256 codes at the fitted core current, one wake a code.
-// Writes trim_transfer.txt (code iout_a) into the current folder.
+// Writes trim_transfer.txt (code iout_a) into the current folder. Compiled with FITTED, it takes the fit in the
+// model_params.vh on its include path.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +16,9 @@ module trim_transfer_tb;
   localparam real CLOCK_DELAY_NS = (CROSSING_NS - 5.0) - PERIOD_NS * $floor((CROSSING_NS - 5.0) / PERIOD_NS);
 
   `include "bench_model.svh"
+`ifdef FITTED
+  `include "model_params.vh"
+`endif
 
   int failures = 0;
   int edges = 0;
@@ -32,7 +36,7 @@ module trim_transfer_tb;
   function automatic real settled_sense(input real core, input int trial);
     real trim;
     trim = core * dut.TRIM_GAIN * trial / 128.0;
-    return trim > 0.0 ? dut.SENSE_GAIN * dut.I_MIRROR_FIT * (trim / dut.I_MIRROR_FIT) ** dut.MIRROR_EXPONENT
+    return trim > 0.0 ? dut.COPY_GAIN * dut.I_MIRROR_FIT * (trim / dut.I_MIRROR_FIT) ** dut.MIRROR_EXPONENT
                         * dut.R_SENSE : 0.0;
   endfunction
 

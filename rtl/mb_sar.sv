@@ -19,7 +19,7 @@ module mb_sar #(
     output logic       cmp_en
 );
 
-  localparam int unsigned HOLD_WIDTH = $clog2(WAIT_CYCLES + 2);
+  localparam int unsigned HOLD_WIDTH = $clog2((WAIT_CYCLES + 1 > 2 ? WAIT_CYCLES + 1 : 2) + 1);
 
   // Reset synchroniser: asserted with wake, released on the second edge after it
   logic wake_meta, wake_sync;

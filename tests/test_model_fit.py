@@ -106,36 +106,66 @@ def test_trim_fit_known_answer():
     assert values["HALF_UNIT"] == pytest.approx(0.5, abs=0.01)
 
 
-def mirror_columns(gain=4.0, exponent=1.2, tau_mirror=80e-9, c_own=0.5e-12, i_trim=2.5e-6):
-    time = grid(20e-6, 1e-9)
-    before = gain * i_trim
-    after = before * 1.05 ** exponent
-    tau_sense = 60e3 * (3e-12 + c_own)
+def mirror_columns(gain=4.0, exponent=1.2, tau_mirror=80e-9, c_chip=0.5e-12, i_trim=2.5e-6, output_gain=None,
+                   leak=0.0):
+    """The mirror run: a 5% step up at 10 us seen on rsense through its RC, done at 20 us, and the step back down at
+    30 us seen on iout. leak is the fraction of the copy left on the side that is steered off."""
+    time = grid(40e-6, 1e-9)
+    output_gain = gain if output_gain is None else output_gain
+    low, high = i_trim * gain, i_trim * gain * 1.05 ** exponent
+    out_low, out_high = i_trim * output_gain, i_trim * output_gain * 1.05 ** exponent
+    tau_sense = 60e3 * (3e-12 + c_chip)
     output, sense = [], []
     for t in time:
         if t <= 10e-6:
-            output.append(before)
-            sense.append(before * 60e3)
-            continue
-        s = t - 10e-6
-        output.append(before + (after - before) * (1 - math.exp(-s / tau_mirror)))
-        two_pole = 1 - (tau_mirror * math.exp(-s / tau_mirror) - tau_sense * math.exp(-s / tau_sense)) / (tau_mirror - tau_sense)
-        sense.append((before + (after - before) * two_pole) * 60e3)
+            copy = low
+        elif t <= 20e-6:
+            s = t - 10e-6
+            two_pole = 1 - (tau_mirror * math.exp(-s / tau_mirror) - tau_sense * math.exp(-s / tau_sense)) / (tau_mirror - tau_sense)
+            copy = low + (high - low) * two_pole
+        if t <= 20e-6:
+            sense.append(copy * 60e3)
+            output.append(leak * copy)
+        else:
+            s = t - 30e-6
+            current = out_high if s <= 0 else out_low + (out_high - out_low) * math.exp(-s / tau_mirror)
+            output.append(current)
+            sense.append(leak * current * 60e3)
     return {"time": time, "i(vout)": output, "v(rsense)": sense}
 
 
 def test_mirror_fit_known_answer():
     values = fit.fit_mirror(mirror_columns(), 2.5e-6)
-    assert values["OUT_GAIN"] == pytest.approx(4.0, rel=1e-4)
-    assert values["SENSE_GAIN"] == pytest.approx(4.0, rel=1e-4)
+    assert values["COPY_GAIN"] == pytest.approx(4.0, rel=1e-4)
     assert values["MIRROR_EXPONENT"] == pytest.approx(1.2, rel=1e-3)
     assert values["TAU_MIRROR"] == pytest.approx(80e-9, rel=0.02)
-    assert values["C_SENSE_OWN"] == pytest.approx(0.5e-12, abs=0.05e-12)
+    assert values["C_SENSE_CHIP"] == pytest.approx(0.5e-12, abs=0.05e-12)
+
+
+def test_mirror_fit_finds_a_plain_ratio():
+    values = fit.fit_mirror(mirror_columns(gain=2.0, exponent=1.0, tau_mirror=40e-9, c_chip=0.0), 2.5e-6)
+    assert values["COPY_GAIN"] == pytest.approx(2.0, rel=1e-4)
+    assert values["MIRROR_EXPONENT"] == pytest.approx(1.0, abs=1e-3)
+    assert values["TAU_MIRROR"] == pytest.approx(40e-9, rel=0.03)
+    assert values["C_SENSE_CHIP"] == pytest.approx(0.0, abs=0.05e-12)
 
 
 def test_mirror_fit_rejects_a_mirror_that_does_not_follow():
     columns = mirror_columns()
-    columns["i(vout)"] = [columns["i(vout)"][0]] * len(columns["time"])
+    columns["i(vout)"] = [columns["i(vout)"][-1]] * len(columns["time"])
+    with pytest.raises(BadWaveform):
+        fit.fit_mirror(columns, 2.5e-6)
+
+
+@pytest.mark.parametrize("changes", [{"leak": 0.02}, {"output_gain": 4.1}, {"output_gain": -4.0}])
+def test_mirror_fit_rejects_a_copy_that_is_not_steered(changes):
+    with pytest.raises(BadWaveform):
+        fit.fit_mirror(mirror_columns(**changes), 2.5e-6)
+
+
+def test_mirror_fit_rejects_a_missing_waveform():
+    columns = mirror_columns()
+    del columns["v(rsense)"]
     with pytest.raises(BadWaveform):
         fit.fit_mirror(columns, 2.5e-6)
 
