@@ -53,12 +53,14 @@ mismatch: all
 	python3 tools/records.py mismatch $(BUILD)/mismatch $(BUILD)/mismatch.log --command "$(MISMATCH_RUN)" > $(BUILD)/mismatch.md
 	mv $(BUILD)/mismatch.md doc/mismatch.md
 
-CROSSING_BENCHES := core_block startup_block core_ramp core_loop mirror_fold comparator_kick trim_step wake_fast
-CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc --samples 0 -j $(CORES) --out $(BUILD)/crossings
+CROSSING_BENCHES := core_block startup_block core_ramp core_loop mirror_fold mirror_steer comparator_kick \
+	comparator_decision trim_step trim_transfer wake_fast
+CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_low_vdd,ff_cold_high_vdd
+CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
 crossings: all
 	$(CROSSING_RUN) > $(BUILD)/crossings.log 2>&1 || true
 	python3 tools/records.py crossings $(BUILD)/crossings $(BUILD)/crossings.log --command "$(CROSSING_RUN)" \
-		$(CROSSING_BENCHES:%=--bench %) > $(BUILD)/crossings.md
+		--config benches/crossings.toml $(CROSSING_BENCHES:%=--bench %) > $(BUILD)/crossings.md
 	mv $(BUILD)/crossings.md doc/crossings.md
 
 # Records of the real-number model: fits at the three corners and over temperature, the clock range and the
@@ -66,6 +68,8 @@ crossings: all
 MODEL_DIR := $(BUILD)/model
 MODEL_CORNERS := signoff sim signoff/maiden_bias.toml model_startup --corner tt,ss_cold,ff_hot -j 3 --out $(MODEL_DIR)/corners
 MODEL_TEMPERATURE := signoff sim signoff/maiden_bias.toml model_startup --corner tt --at temp=-40,0,27,85 -j 4 --out $(MODEL_DIR)/temperature
+# The trim transfer runs on the tt fit of the corner runs
+MODEL_TT_FIT := $(MODEL_DIR)/corners/spec/model_startup/tt
 model-records: all
 	mkdir -p $(MODEL_DIR)
 	$(MODEL_CORNERS) > $(MODEL_DIR)/corners.log 2>&1
@@ -73,8 +77,11 @@ model-records: all
 	python3 model/model_records.py --corners $(MODEL_DIR)/corners --temperature $(MODEL_DIR)/temperature \
 		--corners-command "$(MODEL_CORNERS)" --temperature-command "$(MODEL_TEMPERATURE)" > $(MODEL_DIR)/records.md
 	mv $(MODEL_DIR)/records.md doc/model-records.md
-	iverilog -g2012 -I model -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv model/maiden_bias_model.sv rtl/mb_sar.sv
+	test -f $(MODEL_TT_FIT)/model_params.vh || { echo "no tt fit in $(MODEL_TT_FIT)"; exit 1; }
+	iverilog -g2012 -DFITTED -I $(MODEL_TT_FIT) -I model -o $(MODEL_DIR)/trim_transfer.vvp model/trim_transfer_tb.sv \
+		model/maiden_bias_model.sv rtl/mb_sar.sv
 	cd $(MODEL_DIR) && vvp -n trim_transfer.vvp > trim_transfer.log
+	grep -q '^failures = 0$$' $(MODEL_DIR)/trim_transfer.log || { tail -20 $(MODEL_DIR)/trim_transfer.log; exit 1; }
 
 # Datasheet curves, from runs of their own, and the characteristics table from the last signoff run
 # (build/signoff/maiden_bias). The plots need matplotlib in $(PYTHON_EXE).
@@ -87,8 +94,17 @@ datasheet: all
 	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j $(CORES) --out $(DATASHEET_DIR)/supply > $(DATASHEET_DIR)/supply.log 2>&1
 	$(DATASHEET_SIM) compliance --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/compliance > $(DATASHEET_DIR)/compliance.log 2>&1
 	$(DATASHEET_SIM) output_noise --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/noise > $(DATASHEET_DIR)/noise.log 2>&1
+	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 -j $(CORES) --out $(DATASHEET_DIR)/calibration > $(DATASHEET_DIR)/calibration.log 2>&1
+# drift holds the code that the search reached at 27 C, ripple the one that it reached at the corner
+	for corner in tt ss_cold ff_hot; do \
+		calibrated=$$(sed -n 's/^code = //p' $(DATASHEET_DIR)/calibration/spec/wake_fast/$${corner}_temp_27.0/post.log); \
+		reached=$$(sed -n 's/^code = //p' $(DATASHEET_DIR)/wake/spec/wake_fast/$$corner/post.log); \
+		test -n "$$calibrated" && test -n "$$reached" || { echo "no code from wake_fast at $$corner"; exit 1; }; \
+		$(DATASHEET_SIM) drift --corner $$corner --samples 0 --at code=$$calibrated --out $(DATASHEET_DIR)/drift/$$corner > $(DATASHEET_DIR)/drift_$$corner.log 2>&1 || exit 1; \
+		$(DATASHEET_SIM) ripple --corner $$corner --samples 0 --at code=$$reached --out $(DATASHEET_DIR)/ripple/$$corner > $(DATASHEET_DIR)/ripple_$$corner.log 2>&1 || exit 1; \
+	done
 	test -f $(MODEL_DIR)/trim_transfer.txt || { echo "run make model-records first"; exit 1; }
-	$(PYTHON_EXE) tools/datasheet_plots.py --transfer $(MODEL_DIR)/trim_transfer.txt
+	$(PYTHON_EXE) tools/datasheet_plots.py --transfer $(MODEL_DIR)/trim_transfer.txt --drift $(DATASHEET_DIR)/drift --ripple $(DATASHEET_DIR)/ripple
 	python3 tools/datasheet_table.py $(BUILD)/signoff/maiden_bias
 
 clean:

@@ -156,6 +156,26 @@ def codes(columns, path):
     return held
 
 
+def held_runs(folder, bench):
+    """The runs of a held-code bench, one signoff --out folder for each corner, and the code that each held."""
+    base = Path(folder)
+    if not base.is_dir():
+        raise BadInput(f"{base} is missing")
+    rank = {name: index for index, name in enumerate(CORNER_ORDER)}
+    found = []
+    for corner in sorted((path.name for path in base.iterdir() if path.is_dir()),
+                         key=lambda name: (rank.get(name, len(rank)), name)):
+        for run in runs(base / corner, bench):
+            _, _, code = run.name.partition("_code_")
+            try:
+                found.append((corner, round(float(code)), run))
+            except ValueError:
+                raise BadInput(f"{run} is not a run with --at code=N") from None
+    if not found:
+        raise BadInput(f"{base} holds no run of {bench}")
+    return found
+
+
 # Drawing
 
 def new_figure(rows=1):
@@ -306,6 +326,61 @@ def plot_noise(folder, to):
            to / "noise.png")
 
 
+def plot_drift(folder, to):
+    found = held_runs(folder, "drift")
+    figure, (ax,) = new_figure()
+    notes = ["code, drift, within 4% from/to"]
+    for corner, code, run in found:
+        path = run / "drift.txt"
+        columns = read_columns(path, "temp-sweep")
+        output = column(columns, "iout_sweep_ua", path)
+        log = run / "run.log"
+        figures = read_printed(log)
+        at_27, drift, low, high = (printed(figures, name, log)
+                                   for name in ("iout_ua_27", "drift_pct_per_c", "band_low_c", "band_high_c"))
+        colour = CORNER_COLOURS.get(corner)
+        ax.axhspan(0.96 * at_27, 1.04 * at_27, color=colour, alpha=0.08, linewidth=0)
+        ax.plot(columns["temp-sweep"], output, color=colour, linewidth=0.9, label=corner)
+        ax.plot([27], [at_27], marker="o", markersize=3, color=colour)
+        notes.append(f"{corner}: {code}, {drift:+.3f} %/C, {low:.0f} to {high:.0f} C")
+    ax.text(0.98, 0.04, "\n".join(notes), transform=ax.transAxes, fontsize=6.5, ha="right")
+    ax.set_xlabel("temperature (C)", fontsize=7.5)
+    ax.set_ylabel("iout (uA), band 27 C value ±4%", fontsize=7.5)
+    if len(found) > 1:
+        ax.legend(fontsize=6.5, loc="upper left")
+    corners = "/".join(corner for corner, _, _ in found)
+    finish(figure, [ax], "Output current against temperature, code held from calibration at 27 C",
+           f"drift, signoff sim, {corners}, {netlist_words(run for _, _, run in found)}", to / "drift.png")
+
+
+def plot_ripple(folder, to):
+    found = held_runs(folder, "ripple")
+    figure, (ax,) = new_figure()
+    notes = ["code, at 1 kHz, 100 kHz, 1 MHz, 10 MHz (uA/V)"]
+    names = ("ripple_ua_v_1k", "ripple_ua_v_100k", "ripple_ua_v_1meg", "ripple_ua_v_10meg")
+    for corner, code, run in found:
+        path = run / "ripple.txt"
+        columns = read_columns(path, "frequency")
+        ratio = column(columns, "ripple_ua_v", path)
+        if min(columns["frequency"]) <= 0 or min(ratio) <= 0:
+            raise BadInput(f"{path} holds a ratio or frequency that is not positive")
+        log = run / "run.log"
+        figures = read_printed(log)
+        spots = [printed(figures, name, log) for name in names]
+        colour = CORNER_COLOURS.get(corner)
+        ax.loglog(columns["frequency"], ratio, color=colour, linewidth=0.9, label=corner)
+        ax.plot([1e3, 1e5, 1e6, 1e7], spots, linestyle="none", marker="o", markersize=3, color=colour)
+        notes.append(f"{corner}: {code}, " + ", ".join(f"{spot:.3g}" for spot in spots))
+    ax.text(0.98, 0.04, "\n".join(notes), transform=ax.transAxes, fontsize=6.5, ha="right")
+    ax.set_xlabel("frequency (Hz)", fontsize=7.5)
+    ax.set_ylabel("|d iout / d vdd| (uA/V)", fontsize=7.5)
+    if len(found) > 1:
+        ax.legend(fontsize=6.5, loc="upper left")
+    corners = "/".join(corner for corner, _, _ in found)
+    finish(figure, [ax], "Output current per volt of supply ripple at 0.6 V, code held",
+           f"ripple, signoff sim, {corners}, {netlist_words(run for _, _, run in found)}", to / "ripple.png")
+
+
 def plot_trim_transfer(path, to):
     path = Path(path)
     columns = read_columns(path, "code")
@@ -333,6 +408,8 @@ def main(argv=None):
     parser.add_argument("--compliance", default="build/datasheet/compliance", help="--out folder of compliance")
     parser.add_argument("--noise", default="build/datasheet/noise", help="--out folder of output_noise")
     parser.add_argument("--transfer", default="build/model/trim_transfer.txt", help="trim transfer of the model")
+    parser.add_argument("--drift", help="folder of drift runs, one --out folder for each corner (optional)")
+    parser.add_argument("--ripple", help="folder of ripple runs, one --out folder for each corner (optional)")
     parser.add_argument("--to", default="doc/plots", help="folder for the PNG files")
     args = parser.parse_args(argv)
     to = Path(args.to)
@@ -344,6 +421,10 @@ def main(argv=None):
         plot_compliance(args.compliance, to)
         plot_noise(args.noise, to)
         plot_trim_transfer(args.transfer, to)
+        if args.drift:
+            plot_drift(args.drift, to)
+        if args.ripple:
+            plot_ripple(args.ripple, to)
     except BadInput as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

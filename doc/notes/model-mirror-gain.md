@@ -14,3 +14,8 @@ current and used at another is 8% off.
 **Fix.** The mirror run now feeds 2.5 uA, the trim current of a calibrated 10 uA output, at every corner. The model
 keeps the gain there and a power law about it, with the exponent from the 5% step. The model then calibrated to
 the transistors' code and output at all three corners: 128, 179 and 95, and within 0.02 uA.
+
+**Later.** The bend came from the mirror's diode, which was L = 2 against the copies' 6.66 and was not cascoded on
+its NMOS side (design note "Bend of the trim transfer in the steered mirror"). With the steered mirror the fit at
+tt gives one copy gain of 3.991 and an exponent of 1.0025 (`signoff sim signoff/maiden_bias.toml model_startup
+--corner tt --schematic`), so the model's law is now a plain ratio.
