@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reading it against the specification, with concrete cases
 worked by hand from the kit's model cards. A second reading of the plan added one case on the settling of the
 sense path. The first whole circuit was then reviewed by reading its netlists and the waveforms of its signoff
-run, which added the last five cases. Each case below failed the design as it then stood. The fix is what the design now does, and the
+run, which added five more cases. A second round, held once the specification was met, read the landed
+circuit, layout, model, logic and documents and the revision of the output mirror, and added the cases from
+``core_ramp`` on, each quoted with the figures measured then. Each case below failed the design as it then stood. The fix is what the design now does, and the
 last column names the row or run that shows it. Rows named in the last column are rows of
 ``signoff/maiden_bias.toml``. Where such a row is not yet met, it is listed in ``signoff/pending`` with its
 figure.
@@ -128,3 +130,59 @@ figure.
        of ``maiden_bias_analog``, and the clock, reference, precision resistor and output load are in
        ``bench_parts.spice``, which ``wake_parts.spice`` includes as well.
      - ``trim_step_settling`` at every corner.
+   * - ``core_ramp`` and ``core_block`` returned the trim array's gate load to vss. Charging it pulled ``vbp``
+       down, so the core started with the injector removed at tt, ss_cold and ff_hot, and
+       ``core_start_slow_ramp`` could not fail.
+     - A locked row's bench cannot fail
+     - Every start bench returns the load to vdd, where the array's sources are (design note "Start benches
+       that started the core by themselves").
+     - The planted fault ``startup_injector_missing`` (injector removed in the schematic and the drawn block)
+       fails ``core_start_slow_ramp`` at every corner, 7.4e-5 uA at tt.
+   * - The mirror's PMOS diode was L = 2 against the copies' 6.66, so the transfer followed a power law of
+       exponent 1.17 (code 64 gave 4.44 uA and code 255 gave 22.25 uA at tt, against 5.0 and 19.9 uA for
+       code/128), and the untrimmed-range arithmetic built on code/128 was wrong.
+     - Misleads the datasheet and the model
+     - The diode is eight fingers of the copy's 10/6.66. That alone still bent the transfer by 1.5%, so the
+       NMOS diode got a cascode of its own (design note "Bend of the trim transfer in the steered mirror").
+       The range arithmetic uses the measured law.
+     - ``trim_transfer_linearity`` at every corner (within 0.52%), and the model's fitted exponent (1.0025 at
+       tt).
+   * - The sense-to-output copy ratio, 0.6 to 0.85% sigma by the kit's constants, was most of the trimmed
+       output's 0.56 to 0.68% sigma, and no calibration saw it. The sense copy drew 10 uA after the search.
+     - Degrades margin and power
+     - One output copy feeds two cascodes, to ``rsense`` and to ``iout``, whose gates ``done`` switches between
+       ``pbias`` and vdd through transmission gates, so the comparator judges the device that drives the load.
+     - ``iout_mismatch_3sigma_tight``, ``mirror_steer_match`` in ``signoff/mb_mirror.toml`` and
+       ``supply_current_low`` (47.7 uA at tt).
+   * - The crossings lacked ss at 85 C and 1.62 V and ff at -40 C and 1.98 V. At ss, -40 C with low R and C the
+       comparator decided in 86.6 ns, against 3 to 5 ns at the sign-off corners.
+     - Margin unknown
+     - Two more crossings, and a row on the decision time at a quarter-step overdrive.
+     - ``make crossings`` (``doc/crossings.md``) and ``comparator_decision_time`` at every corner.
+   * - ``HOLD_WIDTH`` in ``mb_sar`` truncated the two-cycle trial count to zero when ``WAIT_CYCLES`` was 0, so
+       ``done`` came after 11 edges instead of 17 and bits 6 to 1 got one cycle each.
+     - A legal parameter breaks the search
+     - The counter width comes from the largest count it must hold.
+     - ``sar_bench`` runs the logic bench at ``WAIT_CYCLES`` 10 and 0 (the old width gives 40 failures at 0),
+       and ``tests/test_sar_bench.py``.
+   * - The model's trim-transfer record and logic bench compiled with defaults typed into the model, and
+       nothing compared them with the fit that CI made.
+     - Stale figures after a change
+     - The committed defaults are the tt fit, and ``make model-records`` compiles the trim transfer with the
+       fit that its own corner runs wrote. The logic bench, a command bench that signoff runs without a netlist,
+       keeps the defaults.
+     - ``tests/test_model_defaults.py`` refits the model at tt from the blocks' schematics and holds every
+       default within 0.5% of it.
+   * - The mirror's NMOS diode was a one-finger island between the two-finger islands of its mirror units, so
+       the two saw different diffusion stress, which extraction does not show. (The core's K = 4 pair has the
+       same fault. It is redrawn with the trim array and is not yet mended.)
+     - Shifts the untrimmed current
+     - The NMOS side is drawn as three islands of four fingers, D B B D, D A C D and D B B D, so the diode and
+       each mirror unit have a dummy on one side and a drain-sharing finger on the other.
+     - LVS of ``signoff/mb_mirror.toml`` and ``mirror_steer_match`` on the extracted block.
+   * - A fold gain of 2 with the sense copy gone leaves ``pgate`` two thirds of its gate, grows the diode's time
+       constant to about 93 ns, and raised the 64-step trial residual at the ff high-R-and-C crossing from
+       0.234 to 0.265 step on the schematic.
+     - Misses a row at a crossing
+     - The fold keeps its gain of 4, and the diode is eight copy fingers at 10 uA.
+     - ``trim_step_settling`` at every corner and in ``make crossings``.

@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-from figures import (BadWaveform, CORE_BAND, FINAL_WINDOW, average, column, first_rise,  # noqa: E402
-                     first_within, interpolate)
+from figures import (BadWaveform, CORE_BAND, FINAL_WINDOW, average, column, core_start,  # noqa: E402
+                     first_rise, first_within, interpolate)
 
 # Start-up run: dead core until 20 us, live from then; the pull-up is read at the corner supply over 35 to 40 us
 # and 0.2 V below it over 50 to 55 us. The injector fires the core once it sinks INJECT_CURRENT.
@@ -202,7 +202,7 @@ def model_wake_figures(columns):
     if done is None or done > time[-1] - FINAL_WINDOW:
         raise BadWaveform("the model's search never finished in time to read its final current")
     core_final = average(time, core, done - FINAL_WINDOW, done)
-    start = first_within(time, core, core_final, CORE_BAND, crossing) if core_final > 0 else None
+    start = core_start(time, core, core_final, crossing, done) if core_final > 0 else None
     if start is None:
         raise BadWaveform("the model's core never came within its band of its final current")
     end = time[-1]

@@ -73,6 +73,17 @@ def test_core_start_ignores_later_kicks(tmp_path):
     assert result["core_start_us"] == pytest.approx(2 * math.log(500), abs=0.02)
 
 
+def test_core_start_passes_over_an_overshoot(tmp_path):
+    # The core rises slowly enough through its band for samples to land in it (at 8 us), peaks 40% high at
+    # 10 us, and settles back into the band at 12 us.
+    rows = wake_rows(done_at=25e-6, settle_start=24e-6, tau=0.2e-6)
+    for row in rows:
+        t = row[0] - 18e-9
+        row[3] = 0.0 if t < 3e-6 else 2e-6 * (t - 3e-6) / 1e-6 if t < 10e-6 else 14e-6 - 2e-6 * min(t - 10e-6, 2e-6) / 1e-6
+    result = figures.wake_figures(figures.read_waveforms(write(tmp_path / "wake.txt", WAKE_NAMES, rows)))
+    assert result["core_start_us"] == pytest.approx(12.0, abs=0.02)
+
+
 def test_done_that_only_falls_is_refused(tmp_path):
     rows = wake_rows(done_at=25e-6, settle_start=24e-6, tau=0.2e-6)
     for row in rows:

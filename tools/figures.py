@@ -9,6 +9,7 @@ from pathlib import Path
 
 SETTLE_BAND = 0.02
 CORE_BAND = 0.002
+CORE_HOLD = 0.02
 FINAL_WINDOW = 2e-6
 LINE_WINDOWS = {"1.8": (30e-6, 31.5e-6), "1.62": (37e-6, 38.5e-6), "1.98": (44e-6, 45.5e-6)}
 # Trim step bench: codes 128, 64, 128, 192, each change on a rising clock edge; the comparator
@@ -135,6 +136,15 @@ def first_within(time, values, final, band, after):
     return None
 
 
+def core_start(time, core, final, after, until):
+    """The core's start: its first entry into CORE_BAND of final after which it stays within CORE_HOLD until
+    `until`. The wider hold band lets the brief kicks of code changes pass, but not an overshoot that only
+    passes through the band on its way up."""
+    hold = CORE_HOLD * abs(final)
+    leaving = [t for t, value in zip(time, core) if after < t <= until and abs(value - final) > hold]
+    return first_within(time, core, final, CORE_BAND, max([after, *leaving]))
+
+
 def code_at(columns, at, level):
     time = column(columns, "time")
     return sum(1 << bit for bit in range(8) if interpolate(time, column(columns, f"v(code{bit})"), at) > level)
@@ -158,10 +168,10 @@ def wake_figures(columns):
     supply = -average(time, column(columns, "i(vsupply)"), end - FINAL_WINDOW, end)
     core = column(columns, "i(vcore_copy)")
     # The core is judged up to done alone. Switching the comparator off at done moves it briefly, and
-    # each code change kicks it by about 0.2% for a few tens of ns, so we take its first entry into the band.
+    # each code change kicks it by about 0.2% for a few tens of ns.
     core_final = average(time, core, done - FINAL_WINDOW, done)
-    core_start = first_within(time, core, core_final, CORE_BAND, crossing) if core_final > 0 else None
-    if core_start is None:
+    started = core_start(time, core, core_final, crossing, done) if core_final > 0 else None
+    if started is None:
         raise BadWaveform("the core never came within its band of its final current")
     return {
         "iout_ua": final * 1e6,
@@ -169,7 +179,7 @@ def wake_figures(columns):
         "t_done_us": (done - crossing) * 1e6,
         "idd_ua": supply * 1e6,
         "code": code_at(columns, end, level),
-        "core_start_us": (core_start - crossing) * 1e6,
+        "core_start_us": (started - crossing) * 1e6,
         "core_ua": core_final * 1e6,
     }
 

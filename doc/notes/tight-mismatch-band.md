@@ -1,0 +1,32 @@
+# Tight mismatch band at ff_hot
+
+**Seen.** The project's row `iout_mismatch_3sigma_tight` asks that the trimmed output's mean plus and minus three
+sigma stays within 9.85 to 10.15 uA at every corner over 30 samples. With the output copy itself calibrated, tt
+and ss_cold hold it (9.893 to 10.101 and 9.859 to 10.144 uA on the schematic), but ff_hot gives 9.847 to
+10.155 uA, a sigma of 0.051 uA (`signoff sim signoff/maiden_bias.toml wake_fast --corner tt,ss_cold,ff_hot
+--samples 30 --schematic`, 2026-12-25).
+
+**Cause.** At ff_hot the core is strongest, so the search ends near code 95 and one step is 1.05% of the output.
+Rounding to the nearest step alone leaves a sigma of 0.30%, and over these 30 samples the quantisation of each
+sample's own step gives 0.034 uA. The comparator's offset (1.75 mV sigma at ff_hot, 0.29% of 0.6 V) flips a
+decision by one step in 11 of the 30 samples. Together they leave only about 0.2% for every other term, against
+the 1.5% that the row allows at three sigma.
+
+**Attempts.** Each ran the same 30 fixed-seed samples of `wake_fast` at ff_hot on the schematic, in a scratch copy
+of the project.
+
+| Change | Band at ff_hot (uA) | Sigma (uA) | Other effect |
+|---|---|---|---|
+| Steered output, the design as built | 9.847 to 10.155 | 0.051 | |
+| Preamp input pair doubled to 210 um2 a side | 9.826 to 10.197 | 0.062 | preamp gain 4.09 to 3.48, 64-step residual 0.195 to 0.225 step |
+| Bit 0 given a two-cycle trial like bits 6 to 1 | 9.827 to 10.182 | 0.059 | ready 1 us later (28.5 us) |
+
+Neither change was kept. In both, about a third of the samples moved by one step either way, which shows that at
+ff_hot the band is set by which side of a step each sample lands on, not by a term that a small change removes.
+
+**Status.** The signoff run, with the drawn mirror extracted, draws its mismatch over a netlist whose devices come
+in another order, and there the same 30 seeds give a band of 9.876 to 10.129 uA at ff_hot (sigma 0.042 uA), so
+the row is met there by 0.026 and 0.021 uA. The schematic figures above show how little margin that is: another
+draw of the same circuit misses. A real cure is a finer step at the strong corner (a ninth bit, or a smaller unit
+with a wider array, which costs range at ss_cold), or a comparator whose offset is cancelled by the search (for
+example by swapping its inputs between two decisions). Neither was tried.
