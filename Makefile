@@ -85,16 +85,19 @@ model-records: all
 
 # Datasheet curves, from runs of their own, and the characteristics table from the last signoff run
 # (build/signoff/maiden_bias). The plots need matplotlib in $(PYTHON_EXE).
+# signoff sim judges every row of a bench at every corner and point that it runs, and exits 1 when one reads
+# missed there, as supply_current_low (a tt row) does at ff_hot. So the wake runs go on past that exit, and
+# the plot script fails on any run that printed no figures.
 DATASHEET_DIR := $(BUILD)/datasheet
 DATASHEET_SIM := signoff sim signoff/maiden_bias.toml
 datasheet: all
 	mkdir -p $(DATASHEET_DIR)
-	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/wake > $(DATASHEET_DIR)/wake.log 2>&1
-	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at temp=-40,0,27,55,85 -j $(CORES) --out $(DATASHEET_DIR)/temp > $(DATASHEET_DIR)/temp.log 2>&1
-	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j $(CORES) --out $(DATASHEET_DIR)/supply > $(DATASHEET_DIR)/supply.log 2>&1
+	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/wake > $(DATASHEET_DIR)/wake.log 2>&1 || true
+	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at temp=-40,0,27,55,85 -j $(CORES) --out $(DATASHEET_DIR)/temp > $(DATASHEET_DIR)/temp.log 2>&1 || true
+	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j $(CORES) --out $(DATASHEET_DIR)/supply > $(DATASHEET_DIR)/supply.log 2>&1 || true
 	$(DATASHEET_SIM) compliance --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/compliance > $(DATASHEET_DIR)/compliance.log 2>&1
 	$(DATASHEET_SIM) output_noise --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/noise > $(DATASHEET_DIR)/noise.log 2>&1
-	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 -j $(CORES) --out $(DATASHEET_DIR)/calibration > $(DATASHEET_DIR)/calibration.log 2>&1
+	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 -j $(CORES) --out $(DATASHEET_DIR)/calibration > $(DATASHEET_DIR)/calibration.log 2>&1 || true
 # drift holds the code that the search reached at 27 C, ripple the one that it reached at the corner
 	for corner in tt ss_cold ff_hot; do \
 		calibrated=$$(sed -n 's/^code = //p' $(DATASHEET_DIR)/calibration/spec/wake_fast/$${corner}_temp_27.0/post.log); \

@@ -25,69 +25,89 @@ temperature of the moment.
 
 ## Results
 
-Every figure below comes from one run of `signoff run` on each configuration in `signoff/` on 2026-12-25, and all
-four ended `SIGNOFF PASS`. mb_core, mb_startup and mb_mirror are drawn, and every bench that holds them simulates
-their extracted layout (capacitance only). The trim array, the comparator and the kit logic cells stay schematic,
-so a run that holds one of them counts as a schematic run. In the Netlist column, "extracted" means that every
-block of the run was extracted, "schematic and extracted" that the drawn blocks were extracted and the rest was
-schematic, and "model" that the figure comes from the real-number model, fitted at that corner from block runs
-that were themselves schematic and extracted. Mismatch is 30 fixed-seed samples at each corner. Corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from one run of `signoff run signoff/maiden_bias.toml` on 2026-12-25 that ended
+`SIGNOFF PASS`, and the drawn blocks' own configurations each ended `SIGNOFF PASS` on the same tree. mb_core,
+mb_startup and mb_mirror are drawn, and every bench that holds them simulates their extracted layout (capacitance
+only). The trim array, the comparator and the kit logic cells stay schematic, so a run that holds one of them
+counts as a schematic run. In the Netlist column, "extracted" means that every block of the run was extracted,
+"schematic and extracted" that the drawn blocks were extracted and the rest was schematic, and "model" that the
+figure comes from the real-number model, fitted at that corner from block runs that were themselves schematic
+and extracted. Mismatch is 30 fixed-seed samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 10.03 uA | tt | schematic and extracted | met |
-| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 10.03 uA (10.00 to 10.03) | tt | schematic and extracted | met |
-| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 10.03 uA (10.00 to 10.03) | tt | schematic and extracted | met |
-| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 10.11 uA (9.913 to 10.11) | tt, sample 4 | schematic and extracted | met |
-| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 9.838 uA (band 9.838 to 10.13) | ss_cold | schematic and extracted | met |
-| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.0 us | every corner | schematic and extracted | met |
-| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.0 us | every corner | schematic and extracted | met |
+| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 9.952 uA | tt | schematic and extracted | met |
+| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 9.952 uA (9.952 to 10.002) | tt | schematic and extracted | met |
+| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 9.952 uA (9.952 to 10.002) | tt | schematic and extracted | met |
+| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 9.929 uA (9.929 to 10.066) | tt, sample 2 | schematic and extracted | met |
+| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 10.129 uA (band 9.876 to 10.129) | ff_hot | schematic and extracted | met |
+| The same, tight (`iout_mismatch_3sigma_tight`) | 9.85 to 10.15 uA | 10.129 uA (band 9.876 to 10.129) | ff_hot | schematic and extracted | met |
+| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.16 us | ss_cold | schematic and extracted | met |
+| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.16 us | ss_cold | schematic and extracted | met |
 | Core current after the 2 ms ramp (`core_start_slow_ramp`) | at least 2.5 uA | 7.15 uA (7.15 to 13.93) | ss_cold | extracted | met |
 | Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | extracted | met |
 | Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 74.9 nA | ff_hot | extracted | missed, stretch row |
 | Core loop gain peak (`core_loop_gain`) | at most 0.8 | 0.547 | ff_hot | schematic and extracted | met |
-| Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.22% | ss_cold | schematic and extracted | met |
-| Supply current after calibration (`supply_current`) | at most 70 uA | 57.5 uA | tt | schematic and extracted | met |
-| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -1.47% | tt | model | met |
+| Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.118% | ss_cold | schematic and extracted | met |
+| Supply current after calibration (`supply_current`) | at most 70 uA | 47.7 uA | tt | schematic and extracted | met |
+| Supply current after calibration, low (`supply_current_low`) | at most 50 uA | 47.7 uA | tt | schematic and extracted | met |
+| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -2.29% | tt | model | met |
 | Model start-up branch current (`model_startup_current`) | at most 100 nA | 74.9 nA (28.2 to 74.9) | ff_hot | model | met |
-| Logic bench failures (`logic_bench`) | 0 | 0 | one run | model and RTL | met |
+| Logic bench failures (`logic_bench`) | 0 | 0 | one run, waits of 10 and 0 cycles | model and RTL | met |
 | Outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | one run | RTL | met |
 | Violations after routing, stock flow (`logic_routed`) | 0 | 0 | one run | routed mb_sar | met |
 | Worst slack, slow corner, 5% derate (`logic_slack_slow`) | at least 0 | 0.651 ns | ss, -40 C, 1.60 V | routed mb_sar | met |
 | Worst slack, fast corner, 5% derate (`logic_slack_fast`) | at least 0 | 0.174 ns | ff, 100 C, 1.95 V | routed mb_sar | met |
-| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 5.005 uA (band 5.005 to 16.26) | ss_cold | schematic and extracted | missed, stretch row |
+| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 6.19 uA (band 6.19 to 14.78) | ss_cold | schematic and extracted | met, stretch row |
 | Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.75 mV (1.42 at tt, 1.58 at ss_cold) | ff_hot | schematic and extracted | met |
 | Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.116 mV | ff_hot | schematic and extracted | met |
 | Comparator decision held through reset (`comparator_hold`) | 0 errors | 0 | every corner | schematic and extracted | met |
-| Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 249 mV | ff_hot | extracted | met |
-| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.195 step | ff_hot | schematic and extracted | met |
+| Comparator decision time, 1.2 mV overdrive (`comparator_decision_time`) | at most 250 ns | 65.3 ns (5.5 at tt, 2.8 at ff_hot) | ss_cold | schematic and extracted | met |
+| Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 245 mV | ss_cold | extracted | met |
+| Trim transfer, codes 64 and 255 against code/128 (`trim_transfer_linearity`) | -1 to 1% | 0.52% (-0.48 at ss_cold, 0.23 at tt) | ff_hot | schematic and extracted | met |
+| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.133 step | tt | schematic and extracted | met |
 
-The project's own rows, which come from the design review and the model, are `iout_mismatch_3sigma`,
-`model_startup_current`, `iout_untrimmed_range`, `comparator_offset_sigma`, `comparator_kick`, `comparator_hold`,
-`mirror_fold_headroom` and `trim_step_settling`. The others are the specification's locked rows. The final codes
-of that run were 128 at tt, 179 at ss_cold and 95 at ff_hot, and the model reached the same three codes. The two
-stretch rows are recorded as measured and gate nothing (design notes "Start-up branch current against the stretch
-row" and "Untrimmed spread against the trim range at ss_cold"). `signoff/pending`, the list of what is not met or
-not built, is empty.
+The project's own rows, which come from the design reviews and the model, are `iout_mismatch_3sigma`,
+`iout_mismatch_3sigma_tight`, `supply_current_low`, `model_startup_current`, `iout_untrimmed_range`,
+`comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `comparator_decision_time`,
+`mirror_fold_headroom`, `trim_transfer_linearity` and `trim_step_settling`. The others are the specification's
+locked rows. `signoff/pending`, the list of what is not met or not built, is empty.
 
-Four planted faults were caught in that run: the swapped comparator inputs gave 0.029 uA at tt, the short
+In that run the final codes were 128 at tt, 176 at ss_cold and 96 at ff_hot. The model reached 176 and 96 at
+ss_cold and ff_hot, and 129 at tt, where the transistors' bit-0 decision came within 0.01 mV of the threshold.
+The supply current after calibration is 47.7 uA at tt, 40.3 uA at ss_cold and 57.9 uA at ff_hot. With the code
+held, the copy carries 9.912 uA at code 128, 4.948 uA at code 64 and 19.79 uA at code 255 at tt (`trim_transfer`,
+done low, so without the half unit), which is code/128 within -0.18% and +0.23%. The trimmed output's 3-sigma
+band over 30 samples is 9.891 to 10.105 uA at tt, 9.905 to 10.092 uA at ss_cold and 9.876 to 10.129 uA at ff_hot.
+The tight band holds at ff_hot by 0.021 uA, and on the schematic the same seeds miss it (design note "Tight
+mismatch band at ff_hot"). The stretch row on the start-up current is recorded as measured and gates nothing
+(design note "Start-up branch current against the stretch row").
+
+Five planted faults were caught in that run: the swapped comparator inputs gave 0.044 uA at tt, the short
 start-up segments, drawn and in the schematic, gave 305 nA at ff_hot on the transistors and 305 nA in the model
-fitted from the faulty netlists, and the SAR that keeps its trial bit gave 30 failures in the logic bench. The
-mirror fault fails LVS of `signoff/mb_mirror.toml`.
+fitted from the faulty netlists, the start-up without its injector left the core at 5.7e-6 to 1.5e-4 uA on the
+2 ms ramp at every corner, and the SAR that keeps its trial bit gave 60 failures in the logic bench (30 at each
+wait). The mirror fault fails LVS of `signoff/mb_mirror.toml`.
 
-`make mismatch` ran 100 samples of `wake_fast` at each corner. The trimmed current had a sigma of 0.056 uA at tt,
-0.068 uA at ss_cold and 0.062 uA at ff_hot, all 300 samples lay between 9.81 and 10.15 uA, and the codes ranged
-from 86 to 213 (`doc/mismatch.md`). `make crossings` ran each block's shortest bench once at ss with low R and C
-at -40 C, ff at 1.62 V and 85 C, and ff at 1.98 V and 85 C with high R and C. Every row held there, the closest
-being `trim_step_settling` at 0.244 step at ff with high R and C (`doc/crossings.md`). `make model-records` gives
-the clock range (0.9 to 1.6 MHz) and the calibration over temperature from the model (`doc/model-records.md`).
-The datasheet is `doc/datasheet.md`.
+`make mismatch` ran 100 samples of `wake_fast` at each corner. The trimmed current had a sigma of 0.036 uA at tt,
+0.034 uA at ss_cold and 0.045 uA at ff_hot (0.056, 0.068 and 0.062 uA with the old sense copy), all 300 samples
+lay between 9.883 and 10.091 uA, the widest 3-sigma band was 9.863 to 10.131 uA at ff_hot, and the codes ranged
+from 86 to 200 (`doc/mismatch.md`). `make crossings` ran each block's shortest bench once at five crossings of the
+specification's ranges: ss at -40 C with low R and C, ff at 85 C and 1.62 V, ff at 85 C with high R and C, ss at
+85 C and 1.62 V, and ff at -40 C and 1.98 V (`doc/crossings.md`). Every row held at every crossing. The closest
+were `trim_step_settling` at 0.195 step (ff, 85 C, 1.62 V), `comparator_decision_time` at 88.3 ns (ss, -40 C, low R
+and C) and the start-up branch current at 85.4 nA (ff, -40 C, 1.98 V), which is higher than the 74.9 nA of the
+specification's ff_hot. The record also prints `supply_current_low`, a row at tt, at every crossing, where it
+reads up to 57.7 uA. `make model-records` gives the clock range and the calibration over temperature from the
+model (`doc/model-records.md`). The datasheet is `doc/datasheet.md`, and its curves and the two figures on drift
+with the code held and on supply ripple come from `make datasheet`.
 
-One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.9 s of CPU time in ngspice, and
-`wake_slow` 15.8 s, measured by rerunning the decks of an earlier signoff run under `time` on one core. The signoff run of `signoff/maiden_bias.toml` took 10.0 minutes on 8 cores (68 CPU minutes), planted faults
-included, and each of the three drawn blocks' configurations under 10 seconds. The last whole `.ci/run`, in fresh clones with an empty HOME, took
-11.4 minutes on 8 cores beside the specification's shared folder and 11.0 minutes with nothing beside it.
+One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.6 s of wall time and 21.5 s of
+CPU time, and `wake_slow` 13.6 s and 25.5 s, measured by rerunning the decks of that signoff run under `time` with
+one ngspice thread (the co-simulated logic adds CPU time beside it). The signoff run of `signoff/maiden_bias.toml`
+took 10.6 minutes on 8 cores and 66 CPU minutes, planted faults included, and each of the three drawn blocks'
+configurations under 20 seconds.
 
 ## Drawn blocks
 
@@ -99,12 +119,13 @@ wiring, and its own configuration of kind analog with DRC, LVS, extraction and o
 |---|---|---|---|---|
 | `mb_core` | 2104 um2 | no violation, 14 devices and 6 ports match | `core_current_untrimmed`, 5.5 to 18 uA | 7.15 to 13.93 uA |
 | `mb_startup` | 283 um2 | no violation, 13 devices and 4 ports match | `startup_pullup_block`, at most 100 nA | 74.9 nA at ff_hot |
-| `mb_mirror` | 3993 um2 | no violation, 26 devices and 5 ports match | `mirror_copy_ratio`, -1 to 1% | within 0.001% |
+| `mb_mirror` | 3882 um2 | no violation, 29 devices and 7 ports match | `mirror_steer_match`, -0.1 to 0.1% | -0.003 to 0.004% |
 
 The core's NMOS 1:4 pair is drawn D BB A BB D with dummies, its PMOS mirror and cascodes D AA BB BB AA D, and
-its res_high_po (1.41 um, 26.7 um long) has a dummy strip on each side. The mirror's sense and output copies are
-common-centroid in two rows of ten fingers (D AA BBBB AA D over D BB AAAA BB D), and the NMOS input mirror is
-D BB A BB D. Every group has its own tap ring. The mirror fault (`tests/faults/mirror_contact_missing.patch`, the
+its res_high_po (1.41 um, 26.7 um long) has a dummy strip on each side. The mirror's PMOS diode and its output copy
+are common-centroid in two rows of ten fingers (D AA BBBB AA D over D BB AAAA BB D), and the NMOS input side is
+three islands of four fingers (D BB D, D A C D, D BB D), so the diode (A) and its cascode (C) see the same
+neighbours as the four mirror units (B). Every group has its own tap ring. The mirror fault (`tests/faults/mirror_contact_missing.patch`, the
 via that joins the output cascode to the `iout` strap left out) fails LVS of `signoff/mb_mirror.toml`.
 
 | mb_core | mb_startup | mb_mirror |
@@ -131,18 +152,20 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 d_cosim, Verilator, Icarus Verilog 13, Magic, Yosys with its slang front end, OpenROAD and the OpenROAD flow
 scripts (`FLOW_HOME`, by default `/opt/orfs/flow`), the SKY130 kit under `PDK_ROOT`, Python 3 and pytest, and
 KLayout's Python module (`$PYTHON_EXE`) for the layout pictures. The datasheet plots need matplotlib in
-`$PYTHON_EXE`.
+`$PYTHON_EXE`, which this machine's `$PYTHON_EXE` lacks: for the plots of this tree it was installed from PyPI into
+a separate folder with `pip install --target` and put on `PYTHONPATH` for `make datasheet`. CI does not make the
+plots.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the co-simulation library of mb_sar and the views of the drawn blocks under `build/` |
 | `make wake` | The whole circuit waking at tt on the 20 ns ramp, printing its figures (`iout_ua`, `t_ready_us`, `idd_ua`, the code reached and the core start time) |
 | `make test` | The tests of the project's own measures and records |
-| `make mismatch` | 100 mismatch samples of `wake_fast` at each corner, recorded in `doc/mismatch.md` (about 8 minutes on 8 cores) |
+| `make mismatch` | 100 mismatch samples of `wake_fast` at each corner, recorded in `doc/mismatch.md` (about 9 minutes on 8 cores) |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make pictures` | The pictures of the drawn blocks in `doc/layout/` |
-| `make model-records` | The model fitted at the three corners and over temperature, its clock range and the trim transfer over the 256 codes, recorded in `doc/model-records.md` (about 3 minutes on 8 cores) |
-| `make datasheet` | The datasheet's curve runs and plots in `doc/plots/`, and its characteristics table from the last signoff run (after `make model-records` and `signoff run signoff/maiden_bias.toml`) |
+| `make model-records` | The model fitted at the three corners and over temperature, its clock range and the trim transfer over the 256 codes, recorded in `doc/model-records.md` (about 2 minutes on 8 cores) |
+| `make datasheet` | The datasheet's curve runs and plots in `doc/plots/` (drift and ripple included), and its characteristics table from the last signoff run (after `make model-records` and `signoff run signoff/maiden_bias.toml`, about 5 minutes on 8 cores) |
 
 The comparator offset, the trim array's gate load and the model fit can also be run by hand, for example
 `signoff sim signoff/maiden_bias.toml model_startup --corner tt`. The logic's checks run alone as
@@ -162,6 +185,12 @@ applies the decision on the next rising edge. A decision of "too high" clears th
 the largest code whose current does not exceed the target, and the half-unit cell switched in by `done` rounds
 the held output to the nearest step. The search is done 24 cycles after the synchronised wake, 27 us after the
 crossing at the latest clock phase.
+
+During the search the output copy's current goes to `rsense` and `iout` carries nothing. When `done` rises, the
+gates of the copy's two cascodes swap between the cascode bias and vdd, so the same copy that the comparator
+judged now drives `iout`, together with the half unit. The output is within 2% of its final value 0.12 to 0.17 us
+after `done` in the signoff run (`t_ready_us` less `t_done_us` of `wake_fast`). A receiver that needs its bias
+during the search must take it from elsewhere.
 
 ## Files
 

@@ -8,6 +8,6 @@ blocks ran from their extracted layout, the trim array and the comparator from t
 
 | Corner | Samples | Mean (uA) | Sigma (uA) | Least (uA) | Greatest (uA) | 3-sigma band (uA) | Outside the limits | Codes | Failed runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot | 100 | 9.9956 | 0.0616 | 9.8113 | 10.1336 | 9.811 to 10.181 | none | 86 to 108 (mean 95.7) | none |
-| ss_cold | 100 | 9.9914 | 0.0676 | 9.8392 | 10.1498 | 9.789 to 10.194 | none | 156 to 213 (mean 180.6) | none |
-| tt | 100 | 9.9971 | 0.0563 | 9.8400 | 10.1140 | 9.828 to 10.166 | none | 114 to 148 (mean 128.7) | none |
+| ff_hot | 100 | 9.9973 | 0.0446 | 9.8831 | 10.0878 | 9.863 to 10.131 | none | 86 to 106 (mean 96.5) | none |
+| ss_cold | 100 | 10.0003 | 0.0342 | 9.9169 | 10.0777 | 9.898 to 10.103 | none | 154 to 200 (mean 177.7) | none |
+| tt | 100 | 9.9991 | 0.0364 | 9.8985 | 10.0913 | 9.890 to 10.108 | none | 115 to 143 (mean 129.5) | none |
