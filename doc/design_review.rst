@@ -171,7 +171,7 @@ figure.
      - The committed defaults are the tt fit, and ``make model-records`` compiles the trim transfer with the
        fit that its own corner runs wrote. The logic bench, a command bench that signoff runs without a netlist,
        keeps the defaults.
-     - ``tests/test_model_defaults.py`` refits the model at tt from the blocks' schematics and holds every
+     - ``tests/test_model_defaults.py`` runs ``model_startup`` at tt through signoff and holds every
        default within 0.5% of it.
    * - The mirror's NMOS diode was a one-finger island between the two-finger islands of its mirror units, so
        the two saw different diffusion stress, which extraction does not show. (The core's K = 4 pair has the

@@ -227,6 +227,30 @@ def defparams(parameters, instance):
     return "".join(f"defparam {instance}.{name} = {value:.6e};\n" for name, value in sorted(parameters.items()))
 
 
+DEFPARAM = re.compile(r"^defparam\s+\w+\.(\w+)\s*=\s*(\S+);$")
+
+
+def read_defparams(path):
+    """The fitted values of a model_params.vh that defparams wrote, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadWaveform(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("//"):
+            continue
+        found = DEFPARAM.match(line.strip())
+        if not found:
+            raise BadWaveform(f"{path}, line {number}: not a defparam line")
+        try:
+            values[found[1]] = float(found[2])
+        except ValueError:
+            raise BadWaveform(f"{path}, line {number}: {found[2]!r} is not a number") from None
+    if not values:
+        raise BadWaveform(f"{path} sets no value")
+    return values
+
+
 DEFAULT = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^,\s]+)\s*,?\s*(//.*)?$", re.MULTILINE)
 
 

@@ -6,21 +6,22 @@
 `timescale 1ns / 1ps
 
 module maiden_bias_model #(
-    // The defaults are the fit at tt on the schematic (model_startup's block runs), which
-    // tests/test_model_defaults.py refits and holds them to within 0.5%. The logic bench runs on them.
+    // The defaults are the fit at tt that model_startup makes in signoff, from the drawn blocks' extracted
+    // netlists. tests/test_model_defaults.py refits them the same way and holds them to within 0.5%. The logic
+    // bench runs on them.
 
     // Start-up
     parameter real I_PULLUP        = 4.861e-8,   // A, pull-up current at VDD_FIT once the core is live
     parameter real VDD_FIT         = 1.8,        // V
     parameter real V_PULLUP        = 0.9061,     // V, supply at which the pull-up stack starts to conduct
-    parameter real T_STACK         = 3.006e-6,   // s, the stack charging its own channel before st moves
-    parameter real C_START         = 2.429e-14,  // F, start node
+    parameter real T_STACK         = 3.059e-6,   // s, the stack charging its own channel before st moves
+    parameter real C_START         = 2.802e-14,  // F, start node
     parameter real V_INJECT        = 0.6131,     // V, start node level at which the injector fires the core
 
     // Core
     parameter real I_CORE          = 1.0009e-5,  // A
-    parameter real T_CORE_DELAY    = 1.039e-6,   // s, from the injector firing to the core's rise
-    parameter real TAU_CORE        = 2.809e-7,   // s
+    parameter real T_CORE_DELAY    = 1.082e-6,   // s, from the injector firing to the core's rise
+    parameter real TAU_CORE        = 2.791e-7,   // s
 
     // Trim array and mirror
     parameter real TRIM_GAIN       = 0.2482,     // trim current at code 128 over the core current
@@ -28,8 +29,8 @@ module maiden_bias_model #(
     parameter real COPY_GAIN       = 3.991,      // copy current over the trim current, at I_MIRROR_FIT
     parameter real I_MIRROR_FIT    = 2.5e-6,     // A, trim current of a calibrated output
     parameter real MIRROR_EXPONENT = 1.0025,     // power law of the copy's current about I_MIRROR_FIT, 1 for a ratio
-    parameter real TAU_MIRROR      = 7.221e-8,   // s
-    parameter real C_SENSE_CHIP    = 2.731e-13,  // F, mirror, comparator input and wiring on rsense
+    parameter real TAU_MIRROR      = 7.473e-8,   // s
+    parameter real C_SENSE_CHIP    = 2.555e-13,  // F, mirror, comparator input and wiring on rsense
 
     // Comparator
     parameter real OFFSET          = 3.125e-5,   // V, sense minus vref at which the decision turns high

@@ -196,9 +196,10 @@ itself.
 `model_startup` runs every block through the netlists of its corner, fits the model, runs it on the 20 ns ramp
 and compares its core start-up time with the whole circuit on the same ramp. The specification asks for 20%.
 The table above gives the figures at each corner, and `doc/model-records.md` gives the calibration over
-temperature, where model and transistors reached the same code at -40, 0, 27 and 85 C. The model's defaults are
-the tt fit on the schematic, and `tests/test_model_defaults.py` refits the model at tt under `make test` and holds
-every default within 0.5% of the refit. The logic bench runs on those defaults, and `make model-records` compiles
+temperature, where model and transistors reached the same code at -40, 0 and 85 C, and 129 against 128
+at 27 C (see Clock frequency above). The model's defaults are
+the tt fit that `model_startup` makes in signoff, and `tests/test_model_defaults.py` runs that fit under `make test` and holds
+every default within 0.5% of it. The logic bench runs on those defaults, and `make model-records` compiles
 with the fits that its own corner runs wrote. The planted fault with a quarter-length start-up stack raises the model's start-up branch current to
 305 nA at ff_hot, which the project's row `model_startup_current` catches.
 
