@@ -108,10 +108,10 @@ CPU time, and `wake_slow` 13.6 s and 25.5 s, measured by rerunning the decks of 
 one ngspice thread (the co-simulated logic adds CPU time beside it). The signoff run of `signoff/maiden_bias.toml`
 took 10.6 minutes on 8 cores and 66 CPU minutes, planted faults included, and each of the three drawn blocks'
 configurations under 20 seconds.
-The whole `.ci/run` on commit 62f8b98, in a fresh clone with an empty HOME beside the specification's shared folder,
-took 12.0 minutes on 8 cores and 67 CPU minutes (user and system time of the run and every process under it),
-and 12.1 minutes and 69 CPU minutes with nothing beside it (the lock check then reads N/A). Against the budget of
-200 CPU minutes that leaves room, and a machine with 2 cores needs about 35 minutes.
+The whole `.ci/run` on commit 4d2eed9, in a fresh clone with an empty HOME beside the specification's shared folder,
+took 13.8 minutes on 8 cores and 78 CPU minutes (user and system time of the run and every process under it),
+and 13.7 minutes and 76 CPU minutes with nothing beside it (the lock check then reads N/A). Against the budget of
+200 CPU minutes that leaves room, and a machine with 2 cores needs about 40 minutes.
 
 ## Drawn blocks
 
