@@ -4,7 +4,7 @@ BUILD   := build
 SAR_DIR := $(BUILD)/sar
 SAR_SO  := $(SAR_DIR)/mb_sar_cosim.so
 RTL     := rtl/mb_sar.sv rtl/mb_sar_cosim.sv
-DRAWN   := mb_core mb_startup mb_mirror
+DRAWN   := mb_core mb_startup mb_mirror mb_trim
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES   ?= $(shell nproc)
 

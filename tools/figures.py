@@ -39,6 +39,10 @@ STEER_GUARD = 0.1e-6
 # Trim transfer bench: codes 128, 64 and 255 in turn, each read over 2 us that end 0.1 us before the next
 TRANSFER_WINDOW = 2e-6
 TRANSFER_GUARD = 0.1e-6
+# Major step bench: code 127 until the switch, then 128, each read over 2 us that end 0.1 us before the switch
+# and at the end of the run
+MAJOR_WINDOW = 2e-6
+MAJOR_GUARD = 0.1e-6
 # Core ramp bench: currents averaged over the last 100 us, after the ramp
 RAMP_WINDOW = 100e-6
 # Core block bench: currents averaged over the last 5 us
@@ -345,6 +349,24 @@ def transfer_figures(columns):
     }
 
 
+def major_figures(columns):
+    """Major step bench: the step from code 127 to 128 in units of one 128th of the current at code 128."""
+    time = column(columns, "time")
+    switch = column(columns, "switch_s")[0]
+    if not time[0] + MAJOR_WINDOW + MAJOR_GUARD <= switch < time[-1] - MAJOR_WINDOW - MAJOR_GUARD:
+        raise BadWaveform(f"the switch at {switch * 1e6:.4g} us leaves no window on one side of it")
+    trim = column(columns, "itrim_a")
+    below = average(time, trim, switch - MAJOR_GUARD - MAJOR_WINDOW, switch - MAJOR_GUARD)
+    above = average(time, trim, time[-1] - MAJOR_WINDOW, time[-1])
+    if below <= 0 or above <= 0:
+        raise BadWaveform(f"the array carries no current into itrim ({below:.4g} A, {above:.4g} A)")
+    return {
+        "step_lsb": 128 * (above - below) / above,
+        "i_127_ua": below * 1e6,
+        "i_128_ua": above * 1e6,
+    }
+
+
 def ramp_figures(columns):
     """Core ramp bench: the core branch current through the bench copy of the core resistor, and the start-up's supply."""
     time = column(columns, "time")
@@ -380,13 +402,13 @@ def startup_figures(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "transfer", "ramp", "block", "startup"])
+    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "transfer", "major", "ramp", "block", "startup"])
     parser.add_argument("file", nargs="?", help="the wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     file = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures, "decision": decision_figures,
-                   "fold": fold_figures, "steer": steer_figures, "transfer": transfer_figures, "ramp": ramp_figures, "block": block_figures,
+                   "fold": fold_figures, "steer": steer_figures, "transfer": transfer_figures, "major": major_figures, "ramp": ramp_figures, "block": block_figures,
                    "startup": startup_figures}[args.bench]
         figures = measure(read_waveforms(file))
     except BadWaveform as error:
