@@ -57,9 +57,4 @@ xoff0 vss code0 c0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xonh itrim doneb ch vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xoffh vss done ch vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdump vss vss cd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* wire estimates across the array
-cw_vbp vbp vss 200f
-cw_vcp vcp vss 200f
-cw_itrim itrim vss 100f
 .ends mb_trim

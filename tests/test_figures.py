@@ -428,6 +428,43 @@ def test_transfer_with_its_steps_out_of_order_fails(tmp_path):
         figures.transfer_figures(figures.read_waveforms(transfer_file(tmp_path, {128: 1e-5, 64: 5e-6, 255: 2e-5}, code64_at=20e-6, code255_at=14e-6)))
 
 
+def major_file(tmp_path, below, above, switch_at=14e-6, end=20e-6):
+    rows = []
+    for index in range(int(round(end / 10e-9)) + 1):
+        t = index * 10e-9
+        rows.append([t, switch_at, below if t < switch_at else above])
+    return write(tmp_path / "major.txt", ["time", "switch_s", "itrim_a"], rows)
+
+
+def test_major_step_of_one_unit(tmp_path):
+    result = figures.major_figures(figures.read_waveforms(major_file(tmp_path, 127 * 20e-9, 128 * 20e-9)))
+    assert result["step_lsb"] == pytest.approx(1.0, abs=1e-6)
+    assert result["i_127_ua"] == pytest.approx(2.54, abs=1e-6)
+    assert result["i_128_ua"] == pytest.approx(2.56, abs=1e-6)
+
+
+@pytest.mark.parametrize("below, above, step", [(126 * 20e-9, 128 * 20e-9, 2.0), (128.5 * 20e-9, 128 * 20e-9, -0.5)])
+def test_major_step_keeps_its_size_and_sign(tmp_path, below, above, step):
+    result = figures.major_figures(figures.read_waveforms(major_file(tmp_path, below, above)))
+    assert result["step_lsb"] == pytest.approx(step, abs=1e-6)
+
+
+def test_major_step_without_a_window_after_the_switch_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no window"):
+        figures.major_figures(figures.read_waveforms(major_file(tmp_path, 2.54e-6, 2.56e-6, switch_at=19e-6)))
+
+
+def test_major_step_of_a_dead_array_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no current"):
+        figures.major_figures(figures.read_waveforms(major_file(tmp_path, 0.0, 0.0)))
+
+
+def test_major_step_without_its_current_fails(tmp_path):
+    rows = [[index * 10e-9, 14e-6] for index in range(2001)]
+    with pytest.raises(figures.BadWaveform, match="itrim_a"):
+        figures.major_figures(figures.read_waveforms(write(tmp_path / "major.txt", ["time", "switch_s"], rows)))
+
+
 def ramp_rows(core, startup):
     return [[index * 2e-6, core if index > 1040 else 0.0, startup if index > 1040 else 1e-6] for index in range(1101)]
 

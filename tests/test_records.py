@@ -8,6 +8,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import records  # noqa: E402
 
 
+NETLISTS = (["mb_core", "mb_trim"], ["mb_comparator", "sky130_fd_sc_hd__inv_1"])
+
+
 def sample(out, corner, number, text, bench="wake_fast"):
     run = out / "spec" / bench / f"{corner}_sample_{number}"
     run.mkdir(parents=True)
@@ -40,14 +43,14 @@ def test_a_run_without_figures_is_a_failure_not_a_zero(tmp_path):
     table = records.mismatch_table(tmp_path)
     assert table["ss_cold"]["failed"] == [2]
     assert table["ss_cold"]["iout_ua"]["n"] == 1
-    text = records.write_mismatch(table, "make mismatch")
+    text = records.write_mismatch(table, "make mismatch", NETLISTS)
     assert "| ss_cold | 1 |" in text and "| 2 |" in text
 
 
 def test_the_band_is_three_sigma_about_the_mean(tmp_path):
     for number, current in enumerate([9.8, 10.0, 10.2], start=1):
         sample(tmp_path, "tt", number, f"iout_ua = {current}\ncode = 128\n")
-    text = records.write_mismatch(records.mismatch_table(tmp_path), "make mismatch")
+    text = records.write_mismatch(records.mismatch_table(tmp_path), "make mismatch", NETLISTS)
     assert "9.400 to 10.600" in text
 
 
@@ -88,7 +91,7 @@ def test_crossings_keep_each_run_and_its_failure(tmp_path):
     table = records.crossings_table(tmp_path, ["startup_block"])
     assert table[("startup_block", "ss_cold_low_rc")] == {"pullup_na": 30.5}
     corners = [{"name": "ss_cold_low_rc", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low"}]
-    text = records.write_crossings(table, "make crossings", ["row startup_current, met: 30.5 nA"], corners)
+    text = records.write_crossings(table, "make crossings", ["row startup_current, met: 30.5 nA"], corners, NETLISTS)
     assert "no figure: the run failed" in text and "row startup_current" in text
     assert "- ss_cold_low_rc (ss, 1.62 V, -40 C, low resistance and capacitance)" in text
 
@@ -117,3 +120,38 @@ def test_crossing_corners_of_a_missing_configuration_fail(tmp_path):
 def test_main_without_the_log_fails(tmp_path, capsys):
     assert records.main(["mismatch", str(tmp_path), str(tmp_path / "none.log"), "--command", "x"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def netlists(out, names):
+    folder = out / "netlists"
+    folder.mkdir(parents=True)
+    (folder / "kit").mkdir()
+    for name in names:
+        (folder / name).write_text("* netlist\n")
+
+
+def test_netlists_are_told_apart_by_their_names(tmp_path):
+    netlists(tmp_path, ["mb_trim.spice", "mb_comparator.schematic.spice", "mb_core.spice", "sky130_fd_sc_hd__inv_1.schematic.spice"])
+    extracted, schematic = records.netlists_of(tmp_path)
+    assert extracted == ["mb_core", "mb_trim"]
+    assert schematic == ["mb_comparator", "sky130_fd_sc_hd__inv_1"]
+    sentence = records.netlist_sentence(extracted, schematic)
+    assert sentence == ("`mb_core` and `mb_trim` ran from their extracted layout, `mb_comparator` from its schematic and "
+                        "the kit's logic cells (`sky130_fd_sc_hd__inv_1`) from their schematics.")
+
+
+def test_a_record_names_a_schematic_trim_array(tmp_path):
+    netlists(tmp_path, ["mb_trim.schematic.spice", "mb_core.spice"])
+    sentence = records.netlist_sentence(*records.netlists_of(tmp_path))
+    assert sentence == "`mb_core` ran from its extracted layout and `mb_trim` from its schematic."
+
+
+def test_a_record_without_its_netlists_fails(tmp_path):
+    with pytest.raises(records.BadRecord, match="netlists"):
+        records.netlists_of(tmp_path)
+
+
+def test_an_empty_netlists_folder_fails(tmp_path):
+    netlists(tmp_path, [])
+    with pytest.raises(records.BadRecord, match="no netlist"):
+        records.netlists_of(tmp_path)
