@@ -102,6 +102,7 @@ set nfet sky130_fd_pr__nfet_01v8
 
 # Floorplan
 set xm 10.05
+set xm_pair 11.195
 set yn2 0.0
 set yn1 11.9
 set yp2 28.85
@@ -277,16 +278,18 @@ rect metal2 [sub $t_vgn 0.2] [sub $pad8 0.16] [add $x8 0.16] [add $pad8 0.16]
 via2 $t_vgn $pad8
 
 #----------------------------------------------------------------
-# NMOS 1:4 pair xm1 (A) / xm2 (B): D BB A BB D, with xm2's source ns on the
-# outer strips of each B pair and xm1's source on vss.
+# NMOS 1:4 pair xm1 (A) / xm2 (B): D BB AA BB D, every island of the pair two
+# fingers around a shared drain strip, with xm2's source ns on the outer strips.
+# The A island's right finger is a dummy with gate, source and drain all on na,
+# so it carries no current and LVS drops it.
 #----------------------------------------------------------------
 set l 2.0
 set n2_islands {
-    -8.15  1 {vss vss}    dummy
-    -4.075 2 {ns nb ns}   vgnx
-     0.0   1 {vss na}     vgn
-     4.075 2 {ns nb ns}   vgnx
-     8.15  1 {vss vss}    dummy
+    -9.295 1 {vss vss}    dummy
+    -5.22  2 {ns nb ns}   vgnx
+     0.0   2 {vss na na}  vgn
+     5.22  2 {ns nb ns}   vgnx
+     9.295 1 {vss vss}    dummy
 }
 set pad [expr {$yn2 + $w / 2.0 + 0.275}]
 set padb [expr {$yn2 - $w / 2.0 - 0.275}]
@@ -298,7 +301,7 @@ set bus_y(nb) [add $yn2 1.0]
 array unset xs
 set x_ns_res 16.5
 set xs(ns) [list $x_ns_res]
-set xs(vss) [list [sub 0 $xm] $xm]
+set xs(vss) [list [sub 0 $xm_pair] $xm_pair]
 set xs(na) [list $t_na]
 set xs(nb) [list $t_nb]
 set xs(vgnx) {}
@@ -326,13 +329,17 @@ foreach net {ns vss na nb} {
     bus $bus_y($net) $xs($net)
 }
 bus $padb $xs(vgnx) 0.32
-via1 [sub 0 $xm] $bus_y(vss)
-via1 $xm $bus_y(vss)
+via1 [sub 0 $xm_pair] $bus_y(vss)
+via1 $xm_pair $bus_y(vss)
 via2 $t_na $bus_y(na)
 via2 $t_nb $bus_y(nb)
-via1 0 $pad
-rect metal2 [sub $t_vgn 0.2] [sub $pad 0.16] 0.16 [add $pad 0.16]
+
+# xm1 gate to vgn, dummy gate to its na strip
+set x [gate 0 2 $l 0]
+via1 $x $pad
+rect metal2 [sub $t_vgn 0.2] [sub $pad 0.16] [add $x 0.16] [add $pad 0.16]
 via2 $t_vgn $pad
+dummy_tie [gate 0 2 $l 1] $l 1 $yn2 $w $pad
 
 #----------------------------------------------------------------
 # vcn diode xm6 and vcp pull-down xm9, stacked so that their facing gate
@@ -402,7 +409,7 @@ ring [sub 0 $xm] [sub $yp1 $ring_p] $xm [add $yp1 $ring_p] n
 ring [sub 0 $xm] [sub $yp2 $ring_p] $xm [add $yp2 $ring_p] n
 ring $xm 27.25 19.75 35.85 n
 ring [sub 0 $xm] [sub $yn1 $ring_n2] $xm [add $yn1 $ring_n2] p
-ring [sub 0 $xm] [sub $yn2 $ring_n2] $xm [add $yn2 $ring_n2] p
+ring [sub 0 $xm_pair] [sub $yn2 $ring_n2] $xm_pair [add $yn2 $ring_n2] p
 ring [sub 0 $xm] -9.65 13.25 -5.95 p
 ring 13.25 -5.95 19.75 26.25 p
 
