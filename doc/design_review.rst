@@ -174,15 +174,32 @@ figure.
      - ``tests/test_model_defaults.py`` runs ``model_startup`` at tt through signoff and holds every
        default within 0.5% of it.
    * - The mirror's NMOS diode was a one-finger island between the two-finger islands of its mirror units, so
-       the two saw different diffusion stress, which extraction does not show. (The core's K = 4 pair has the
-       same fault. It is redrawn with the trim array and is not yet mended.)
+       the two saw different diffusion stress, which extraction does not show. The core's one-unit device of the
+       K = 4 pair was likewise a one-finger island between its partner's two-finger islands.
      - Shifts the untrimmed current
-     - The NMOS side is drawn as three islands of four fingers, D B B D, D A C D and D B B D, so the diode and
-       each mirror unit have a dummy on one side and a drain-sharing finger on the other.
-     - LVS of ``signoff/mb_mirror.toml`` and ``mirror_steer_match`` on the extracted block.
+     - The mirror's NMOS side is drawn as three islands of four fingers, D B B D, D A C D and D B B D, so the
+       diode and each mirror unit have a dummy on one side and a drain-sharing finger on the other. The core's
+       pair is drawn D BB AA BB D, where the unit device shares its drain strip with a dummy finger whose gate,
+       source and drain are all on ``na``, so every island of the pair has the same two-finger shape.
+     - LVS of ``signoff/mb_mirror.toml`` and ``mirror_steer_match`` on the extracted block. LVS of
+       ``signoff/mb_core.toml`` and ``core_current_untrimmed`` on the redrawn core.
    * - A fold gain of 2 with the sense copy gone leaves ``pgate`` two thirds of its gate, grows the diode's time
        constant to about 93 ns, and raised the 64-step trial residual at the ff high-R-and-C crossing from
        0.234 to 0.265 step on the schematic.
      - Misses a row at a crossing
      - The fold keeps its gain of 4, and the diode is eight copy fingers at 10 uA.
      - ``trim_step_settling`` at every corner and in ``make crossings``.
+   * - The revision called the schematic's one mismatch draw per bit pessimistic, but the kit scales that draw
+       by ``mult``, so each bit's total current already has the right sigma, and drawing the array does not
+       narrow the output's spread.
+     - Cosmetic
+     - Text corrected. The drawn array gives each slice its own draw, where the schematic gives each line one
+       draw scaled by ``mult``.
+     - ``doc/mismatch.md`` and ``doc/crossings.md`` name the netlist of every block from the run's netlists.
+   * - The half unit, two L = 16 sources in series, could not be a plain slice under shared gate plates, and four
+       rows of 64 unit slices left one slot after 255 units.
+     - Blocks the drawn array
+     - The array is 32 slices of eight units. The centre slice is split by 16 matched cascodes into half units,
+       which feed bits 0 to 2 (2, 4 and 8 of them), the half-unit cell (one) and a dump (one), so the half unit
+       is exactly half a unit and needs no slot of its own.
+     - LVS of ``signoff/mb_trim.toml``, ``trim_major_step_sigma`` and ``trim_transfer_linearity``.
