@@ -4,7 +4,7 @@ Maiden-bias core alone from its live operating point, with the trim array gates 
 vsup vdd 0 {vdd}
 xcore vdd 0 vbp vcp vgn vgn mb_core
 * trim array gates at code 128 (trim_gate_load), returned to vdd as the array's PMOS gates are
-cload_vbp vbp vdd 20p
+cload_vbp vbp vdd 27p
 cload_vcp vcp vdd 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns

@@ -5,12 +5,13 @@ vst vdd vdd_st 0
 xcore vdd 0 vbp vcp vgn vgn mb_core
 xstart vdd_st 0 vgn vbp mb_startup
 
-* Trim array gates at code 128, 18.5 to 19.7 pF on vbp and 1.4 to 1.5 pF on vcp over the corners (trim_gate_load).
+* Trim array gates at code 128, 24.6 to 26.9 pF on vbp and 1.31 to 1.44 pF on vcp over the corners (trim_gate_load,
+* on the drawn array).
 * Capacitors stand for the array here so that the run holds only drawn blocks and is judged on their extracted
 * layout, as the start-up rows ask. The array draws no direct current from either line. The capacitors return
 * to vdd, where the array's PMOS sources are: returned to vss, their charging pulls vbp down and starts the
 * core with no injector at all.
-cload_vbp vbp vdd 20p
+cload_vbp vbp vdd 27p
 cload_vcp vcp vdd 1.5p
 
 * Core branch current, from a bench copy of the core resistor held at the voltage of xcore.ns by a

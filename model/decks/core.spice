@@ -6,7 +6,7 @@ vsup vdd 0 pwl(0 0 20n {vdd})
 xcore vdd 0 vbp vcp vgn vgn mb_core
 
 * Trim array gates at code 128 (trim_gate_load), returned to vdd as the array's PMOS gates are
-cload_vbp vbp vdd 20p
+cload_vbp vbp vdd 27p
 cload_vcp vcp vdd 1.5p
 
 * Start-up copy
