@@ -55,25 +55,25 @@ xm_cap_p vss pap vss vss sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.5
 * The preamp outputs sit near 0.3 V, which gives the latch inputs over 1 V of overdrive and a latch offset of
 * about 24 mV. Lvt followers in their own wells lift the latch gates by one Vsg. They must run in weak inversion,
 * because at ss_cold the latch needs vdd - 0.75 V on its gates and gets only 0.58 V with a follower of W/L 1.25.
-xm_fsrc_a fsa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.38 ps=15.38 $ 1/10 of the core mirror, 1 uA
+xm_fsrc_a fsa vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 29 um2 for offset, about 0.7 uA at tt
 xm_fen_a la enb fsa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off with en low
-xm_fol_a vss pam la la sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 um2 for offset, W/L 20 in weak inversion for a small Vsg
-xm_fsrc_b fsb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.38 ps=15.38 $ 1/10 of the core mirror, 1 uA
+xm_fol_a vss pam la la sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 160 um2 for offset, W/L 40 in weak inversion for a small Vsg
+xm_fsrc_b fsb vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 29 um2 for offset, about 0.7 uA at tt
 xm_fen_b lb enb fsb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off with en low
-xm_fol_b vss pap lb lb sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 um2 for offset, W/L 20 in weak inversion for a small Vsg
+xm_fol_b vss pap lb lb sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 160 um2 for offset, W/L 40 in weak inversion for a small Vsg
 
 * StrongARM tail and inputs
 xm_ltail ls clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide so ls reaches vdd quickly
-xm_lin_a xa la ls vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2, lvt for Vsg headroom at ss_cold
-xm_lin_b xb lb ls vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2, lvt for Vsg headroom at ss_cold
+xm_lin_a xa la ls vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset, lvt for Vsg headroom at ss_cold
+xm_lin_b xb lb ls vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for offset, lvt for Vsg headroom at ss_cold
 
 * StrongARM regeneration
 * The losing side's cross pfet is off with all of vdd across it for as long as en is low, so it is made
 * long enough to keep the leakage of the whole block under 1 nA at ff_hot.
-xm_lcp_a oa ob xa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 against off leakage
-xm_lcp_b ob oa xb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 against off leakage
-xm_lcn_a oa ob vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 for matching, still under 3 ns to decide
-xm_lcn_b ob oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 for matching, still under 3 ns to decide
+xm_lcp_a oa ob xa vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, L=1 against off leakage
+xm_lcp_b ob oa xb vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, L=1 against off leakage
+xm_lcn_a oa ob vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, 30 ns to decide at ss_cold
+xm_lcn_b ob oa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2 for offset, 30 ns to decide at ss_cold
 
 * StrongARM integration capacitors
 * Without them the cross-coupled pairs regenerate before the inputs have integrated, and at ff_hot the latch
