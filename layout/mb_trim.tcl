@@ -9,6 +9,7 @@ snap internal
 proc on_grid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
+    lassign [list [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]] x0 y0 x1 y1
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
     paint $layer
 }
@@ -84,7 +85,7 @@ proc htap {x0 x1 y} {
 proc vtap {x y0 y1} {
     rect nsd [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1
     rect nsc [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]
-    rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $y1
+    rect li [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
 }
 
 # Kit devices, each in its own cell placed by its centre. With only a bottom gate
@@ -228,128 +229,183 @@ foreach {y0 plate_y0 plate_y1 y1} {0.9 1.19 3.19 3.48  56.7 56.99 58.99 59.28} {
 # Cascodes and steering switches
 #----------------------------------------------------------------
 
-# One row with the tops of the strips at row_top and gate contacts below. The strips
-# are carried up in metal1 to the wiring levels above the row.
-set row_top 45.4
-array set level {vss 45.9 itrim 46.6 c 47.3 s3 48.0 s4 48.7 s5 49.4 s6 50.1 s7 50.8 sl 51.5}
-
-# Gate lines enter from the right under the row
-set gate_lines {vcp vss codeb7 code7 codeb6 code6 codeb5 code5 codeb4 code4 codeb3 code3
-    codeb2 code2 codeb1 code1 codeb0 code0 doneb done}
-set y 12.4
-foreach net $gate_lines {
-    set gate_y($net) $y
-    set y [expr {$y - 0.6}]
-}
-
-# Tap rows are n-tap strips between the groups, for the latch-up distance.
-#   name   group w   l  nf gate    strips
-set row {
-    tap    7   0   0  0  -       {}
-    c7     7   32  4  4  vcp     {s7 c7 s7 c7 s7}
-    on7    7   32  1  4  codeb7  {c7 itrim c7 itrim c7}
-    off7   7   32  1  4  code7   {c7 vss c7 vss c7}
-    tap    6   0   0  0  -       {}
-    c6     6   32  4  2  vcp     {s6 c6 s6}
-    on6    6   32  1  2  codeb6  {c6 itrim c6}
-    off6   6   32  1  2  code6   {c6 vss c6}
-    tap    5   0   0  0  -       {}
-    c5     5   32  4  1  vcp     {s5 c5}
-    on5    5   32  1  1  codeb5  {c5 itrim}
-    off5   5   32  1  1  code5   {c5 vss}
-    c4     4   16  4  1  vcp     {s4 c4}
-    on4    4   16  1  1  codeb4  {c4 itrim}
-    off4   4   16  1  1  code4   {c4 vss}
-    c3     3   8   4  1  vcp     {s3 c3}
-    on3    3   8   1  1  codeb3  {c3 itrim}
-    off3   3   8   1  1  code3   {c3 vss}
-    tap    2   0   0  0  -       {}
-    on2    2   4   1  1  codeb2  {c2 itrim}
-    off2   2   4   1  1  code2   {c2 vss}
-    on1    1   2   1  1  codeb1  {c1 itrim}
-    off1   1   2   1  1  code1   {c1 vss}
-    on0    0   1   1  1  codeb0  {c0 itrim}
-    off0   0   1   1  1  code0   {c0 vss}
-    onh    h   0.5 1  1  doneb   {ch itrim}
-    offh   h   0.5 1  1  done    {ch vss}
-    dump   d   0.5 1  1  vss     {cd vss}
-}
-
-set x 179.4
-set group_prev 7
-array set span {}
-foreach {name group w l nf gate strips} $row {
-    if {$name eq "tap"} {
-        vtap [expr {$x + 0.6}] [expr {$row_top - 32.5}] [expr {$row_top + 0.2}]
-        set x [expr {$x + 1.2}]
-        set group_prev $group
-        continue
+# Kit devices in rows with their tops at a common height and gate contacts below.
+# Neighbours in a chain share their end strip, chains are split by a gap or a tap.
+# Each gate is carried down to its own line, and the lines run to the right edge.
+proc place_row {row x top devices} {
+    global strip stub
+    set prev ""
+    foreach item $devices {
+        lassign $item name w l nf gate line nets
+        if {$name eq "gap"} { set x [expr {$x + 0.4}]; set prev ""; continue }
+        if {$name eq "tap"} {
+            vtap [expr {$x + 0.45}] 23.8 60.255
+            set x [expr {$x + 0.9}]
+            set prev ""
+            continue
+        }
+        if {$prev ne ""} { set x [expr {$x - 0.29}] }
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        set xc [expr {$x + $width / 2.0}]
+        device $name [list w $w l $l nf $nf] $xc [expr {$top - $w / 2.0}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set xs [expr {$xc + ($j - $nf / 2.0) * ($l + 0.29)}]
+            set key $row,[lindex $nets $j]
+            if {![info exists strip($key)] || $xs ni $strip($key)} { lappend strip($key) $xs }
+        }
+        set g0 [expr {$xc - ($nf - 1) / 2.0 * ($l + 0.29) - $l / 2.0 + 0.04}]
+        set g1 [expr {$xc + ($nf - 1) / 2.0 * ($l + 0.29) + $l / 2.0 - 0.04}]
+        set bar [expr {$top - $w - 0.32}]
+        hwire m1 $g0 $g1 $bar 0.115
+        vwire m1 $xc $line $bar 0.115
+        via1 $xc $line
+        lappend stub($gate,$line) $xc
+        set x [expr {$x + $width}]
+        set prev $name
     }
-    if {$group ne $group_prev} { set x [expr {$x + 0.5}] }
-    set group_prev $group
-    set width [expr {$nf * ($l + 0.29) + 0.29}]
-    set xc [expr {$x + $width / 2.0}]
-    set yc [expr {$row_top - $w / 2.0}]
-    device $name [list w $w l $l nf $nf] $xc $yc
-
-    # strips up to their levels
-    for {set j 0} {$j <= $nf} {incr j} {
-        set net [lindex $strips $j]
-        set xs [expr {$xc + ($j - $nf / 2.0) * ($l + 0.29)}]
-        set key [expr {[string index $net 0] eq "c" ? "c" : $net}]
-        vwire m1 $xs [expr {$row_top - 0.1}] $level($key) 0.115
-        via1 $xs $level($key)
-        lappend span($net) $xs
-    }
-
-    # gate bar and its stub to the gate line
-    set g0 [expr {$xc - ($nf - 1) / 2.0 * ($l + 0.29) - $l / 2.0 + 0.04}]
-    set g1 [expr {$xc + ($nf - 1) / 2.0 * ($l + 0.29) + $l / 2.0 - 0.04}]
-    set bar [expr {$row_top - $w - 0.32}]
-    hwire m1 $g0 $g1 $bar 0.115
-    vwire m1 $xc $gate_y($gate) $bar 0.115
-    via1 $xc $gate_y($gate)
-    lappend gate_span($gate) $xc
-    if {$name eq "on$group" || $name eq "dump"} { set c_drop($group) [lindex $span(c$group) 0] }
-    set x [expr {$x + $width + 0.5}]
+    return $x
 }
-set row_end [expr {$x - 0.5}]
-set vss_x [expr {$row_end + 0.8}]
-set vcp_x [expr {$row_end + 1.6}]
-set ring_x1 [expr {$vcp_x + 1.2}]
+
+# m2 level across the strips of a net, with extra points to reach
+proc level {row net y {extra {}} {riser {}}} {
+    global strip
+    set xs $strip($row,$net)
+    foreach xs_strip $xs {
+        if {$riser ne ""} { vwire m1 $xs_strip $riser $y 0.115 }
+        via1 $xs_strip $y
+    }
+    set all [lsort -real [concat $xs $extra]]
+    hwire m2 [expr {[lindex $all 0] - 0.2}] [expr {[lindex $all end] + 0.2}] $y 0.15
+}
+
+#   name  w    l  nf gate    line  strips
+set top_row {
+    {c7   32   4  4  vcp     26.7  {c7 s7 c7 s7 c7}}
+    {on7  32   1  4  codeb7  26.2  {c7 itrim c7 itrim c7}}
+    {off7 32   1  4  code7   25.7  {c7 vss c7 vss c7}}
+    {tap}
+    {c6   32   4  2  vcp     26.7  {c6 s6 c6}}
+    {on6  32   1  2  codeb6  25.2  {c6 itrim c6}}
+    {off6 32   1  2  code6   24.7  {c6 vss c6}}
+    {gap}
+    {c5   32   4  1  vcp     26.7  {s5 c5}}
+}
+set lower_row {
+    {c4   16   4  1  vcp     6.2   {s4 c4}}
+    {on4  16   1  1  codeb4  5.7   {c4 itrim}}
+    {gap}
+    {off4 16   1  1  code4   5.2   {c4 vss}}
+    {gap}
+    {c3   8    4  1  vcp     6.2   {s3 c3}}
+    {on3  8    1  1  codeb3  4.7   {c3 itrim}}
+    {gap}
+    {off3 8    1  1  code3   4.2   {c3 vss}}
+}
+set small_row {
+    {on2  4    1  1  codeb2  6.7   {itrim c2}}
+    {off2 4    1  1  code2   7.2   {c2 vss}}
+    {gap}
+    {on1  2    1  1  codeb1  7.7   {itrim c1}}
+    {off1 2    1  1  code1   8.2   {c1 vss}}
+    {gap}
+    {on0  1    1  1  codeb0  8.7   {itrim c0}}
+    {off0 1    1  1  code0   9.2   {c0 vss}}
+    {gap}
+    {onh  0.5  1  1  doneb   9.7   {itrim ch}}
+    {offh 0.5  1  1  done    10.2  {ch vss}}
+    {dump 0.5  1  1  vss     10.7  {vss cd}}
+}
+
+# The w 32 cascodes and switches take the full height above, bits 4 to 0 and the
+# split sit below them. Switches 5 lie flat along the bottom edge.
+set x_start 180.45
+set top_end [place_row top $x_start 59.7 $top_row]
+set lower_end [place_row lower $x_start 23.2 $lower_row]
+place_row small [expr {$lower_end + 0.55}] 12.0 $small_row
+
+set ring_x1 [expr {$top_end + 0.45}]
 set ring_y1 60.4
+set vcp_x [expr {$lower_end + 29.0}]
+set vss_x [expr {$vcp_x - 0.95}]
+set itrim_x [expr {$vcp_x - 1.8}]
+set c5_x [expr {$ring_x1 - 1.58}]
 
-# local cascode drain nodes
-foreach group {7 6 5 4 3 2 1 0 h d} {
-    set xs [lsort -real $span(c$group)]
-    hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $level(c) 0.15
+# n-tap between the two rows
+htap $x_start $ring_x1 24.1
+vtap 180.0 23.8 60.255
+
+# Switches 5 painted flat: strips vss, c5 and itrim, bottom to top, gates contacted at the right
+set flat_x1 [expr {$ring_x1 - 1.28}]
+set flat_x0 [expr {$flat_x1 - 32.0}]
+array set flat_y {vss 0.75 c5 2.04 itrim 3.33}
+rect pdiff $flat_x0 [expr {$flat_y(vss) - 0.145}] $flat_x1 [expr {$flat_y(itrim) + 0.145}]
+foreach net {vss c5 itrim} { diff_contact $flat_x0 $flat_x1 $flat_y($net) }
+foreach {net yf} [list code5 [expr {$flat_y(vss) + 0.645}] codeb5 [expr {$flat_y(c5) + 0.645}]] {
+    rect poly [expr {$flat_x0 - 0.13}] [expr {$yf - 0.5}] [expr {$flat_x1 + 0.6}] [expr {$yf + 0.5}]
+    contact pc [expr {$flat_x1 + 0.35}] [expr {$yf - 0.2}] [expr {$flat_x1 + 0.52}] [expr {$yf + 0.2}]
+    rect m1 [expr {$flat_x1 + 0.32}] [expr {$yf - 0.26}] [expr {$flat_x1 + 0.96}] [expr {$yf + 0.26}]
+    via1 [expr {$flat_x1 + 0.8}] $yf
+    set stub($net,$yf) [expr {$flat_x1 + 0.8}]
 }
+stack $vss_x $flat_y(vss)
+stack $c5_x $flat_y(c5)
+stack $itrim_x $flat_y(itrim)
 
-# source lines from the bit tracks
-foreach bit {7 6 5 4 3} {
-    set xs [lsort -real $span(s$bit)]
-    hwire m2 [expr {$track_x($bit) - 0.2}] [expr {[lindex $xs end] + 0.16}] $level(s$bit) 0.15
-    via2 $track_x($bit) $level(s$bit)
+# top row levels, the source levels continue the top channel lines
+level top s7 54.6 $track_x(7)
+level top s6 55.3 $track_x(6)
+level top s5 56.0 $track_x(5)
+level top c7 56.7
+level top c6 56.7
+level top c5 56.7 $c5_x
+level top itrim 57.4 $itrim_x
+level top vss 58.1 $vss_x
+via2 $c5_x 56.7
+via2 $itrim_x 57.4
+via2 $vss_x 58.1
+
+# lower row levels
+level lower s4 21.0 $track_x(4)
+level lower s3 20.4 $track_x(3)
+via2 $track_x(4) 21.0
+via2 $track_x(3) 20.4
+level lower c4 21.6
+level lower c3 21.6
+level lower itrim 22.2 $itrim_x
+level lower vss 22.7 $vss_x
+via2 $itrim_x 22.2
+via2 $vss_x 22.7
+
+# small switch levels, their strips carried up in metal1
+foreach net {c2 c1 c0 ch cd} {
+    set xd [lindex $strip(small,$net) 0]
+    vwire m1 $xd 11.9 12.45 0.115
+    stack $xd 12.45
+    set c_drop($net) $xd
 }
-
-# itrim and vss levels, vss also down to its gate line for the dump gate
-set xs [lsort -real $span(itrim)]
-hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $level(itrim) 0.15
-set xs [lsort -real $span(vss)]
-hwire m2 [expr {[lindex $xs 0] - 0.16}] [expr {$vss_x + 0.2}] $level(vss) 0.15
-via2 $vss_x $level(vss)
-via2 $vss_x $gate_y(vss)
-vwire m3 $vss_x $gate_y(vss) $level(vss) 0.2
+level small itrim 13.0 $itrim_x 11.9
+level small vss 13.55 $vss_x 11.9
+via2 $itrim_x 13.0
+via2 $vss_x 13.55
 
 # gate lines, each from its first stub to the right edge
-foreach net $gate_lines {
-    set xs [lsort -real $gate_span($net)]
+foreach key [array names stub] {
+    lassign [split $key ,] net y
+    set xs [lsort -real $stub($key)]
     set x1 [expr {$ring_x1 + 0.3}]
     if {$net eq "vcp"} { set x1 [expr {$vcp_x + 0.2}] }
     if {$net eq "vss"} { set x1 [expr {$vss_x + 0.2}] }
-    hwire m2 [expr {[lindex $xs 0] - 0.16}] $x1 $gate_y($net) 0.15
+    hwire m2 [expr {[lindex $xs 0] - 0.16}] $x1 $y 0.15
 }
-via2 $vcp_x $gate_y(vcp)
+via2 $vcp_x 26.7
+via2 $vcp_x 6.2
+via2 $vss_x 10.7
+
+# itrim, vss, c5 and vcp risers
+vwire m3 $itrim_x $flat_y(itrim) 57.4 0.2
+vwire m3 $vss_x $flat_y(vss) 58.1 0.2
+vwire m3 $c5_x $flat_y(c5) 56.7 0.2
+vwire m3 $vcp_x 6.2 26.7 0.2
 
 #----------------------------------------------------------------
 # Split of the centre slice: 16 cascodes under one vcp plate, a dummy at each end
@@ -357,10 +413,10 @@ via2 $vcp_x $gate_y(vcp)
 
 # The end dummies are tied to vcp at the plate contacts, so that LVS drops them
 set split_nets {dummy c2 c1 c2 c0 c2 c1 c2 ch cd c2 c1 c2 c0 c2 c1 c2 dummy}
-array set split_line {c2 56.6 c1 57.3 c0 58.0 ch 58.7 cd 59.4}
-set split_source 51.5
-set split_plate {51.645 55.645}
-set split_drain 55.79
+array set split_line {c2 19.5 c1 20.0 c0 20.5 ch 21.0 cd 21.5}
+set split_source 14.4
+set split_plate {14.545 18.545}
+set split_drain 18.69
 set split_x0 [expr {$vcp_x - 27.5}]
 
 for {set k 0} {$k < 18} {incr k} {
@@ -385,9 +441,7 @@ lassign $split_plate py0 py1
 rect poly [expr {$split_x0 - 1.1}] $py0 [expr {$vcp_x + 0.3}] $py1
 contact pc [expr {$vcp_x - 0.085}] [expr {$py0 + 0.3}] [expr {$vcp_x + 0.085}] [expr {$py1 - 0.3}]
 contact pc [expr {$split_x0 - 0.885}] [expr {$py0 + 0.3}] [expr {$split_x0 - 0.715}] [expr {$py1 - 0.3}]
-set ym [expr {($py0 + $py1) / 2.0}]
-stack $vcp_x $ym
-vwire m3 $vcp_x $gate_y(vcp) $ym 0.2
+stack $vcp_x [expr {($py0 + $py1) / 2.0}]
 
 # sl source strip, fed from its bit track
 hwire m1 [expr {$split_x0 + 1.5}] [expr {$split_x0 + 25.0}] $split_source 0.115
@@ -397,23 +451,20 @@ via1 [expr {$split_x0 + 2.0}] $split_source
 
 # split drains down to their switches
 foreach net {c2 c1 c0 ch cd} {
-    set group [string index $net 1]
-    set xd $c_drop($group)
+    set xd $c_drop($net)
     set xs [lsort -real [concat $split_span($net) $xd]]
     hwire m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $split_line($net) 0.15
     via2 $xd $split_line($net)
-    via2 $xd $level(c)
-    vwire m3 $xd $level(c) $split_line($net) 0.2
+    vwire m3 $xd 12.45 $split_line($net) 0.2
 }
 
 # bit tracks
 foreach bit {7 6 5} {
     vwire m3 $track_x($bit) $line_y(bottom,$bit) $line_y(top,$bit) 0.2
 }
-foreach bit {4 3} {
-    vwire m3 $track_x($bit) $line_y(middle,$bit) $level(s$bit) 0.2
-}
-vwire m3 $track_x(l) $line_y(middle,l) $split_source 0.2
+vwire m3 $track_x(4) 21.0 $line_y(middle,4) 0.2
+vwire m3 $track_x(3) 20.4 $line_y(middle,3) 0.2
+vwire m3 $track_x(l) $split_source $line_y(middle,l) 0.2
 
 #----------------------------------------------------------------
 # Well and tap ring
@@ -429,11 +480,12 @@ load mb_trim
 
 mark vdd m1 0 0
 mark vbp m2 $vbp_x 30.0
-mark vcp m2 [expr {$vcp_x - 1.0}] $gate_y(vcp)
-mark vss m2 [expr {$vss_x - 1.0}] $gate_y(vss)
-mark itrim m2 [expr {[lindex [lsort -real $span(itrim)] 0] + 0.5}] $level(itrim)
-foreach net [lrange $gate_lines 2 end] {
-    mark $net m2 $ring_x1 $gate_y($net)
+mark vcp m2 [expr {$vcp_x - 1.0}] 6.2
+mark vss m2 [expr {$vss_x - 1.0}] 10.7
+mark itrim m2 [expr {[lindex $strip(top,itrim) 0] + 0.5}] 57.4
+foreach key [array names stub] {
+    lassign [split $key ,] net y
+    if {$net ni {vcp vss}} { mark $net m2 $ring_x1 $y }
 }
 
 select top cell

@@ -20,17 +20,17 @@ module maiden_bias_model #(
 
     // Core
     parameter real I_CORE          = 1.0009e-5,  // A
-    parameter real T_CORE_DELAY    = 1.082e-6,   // s, from the injector firing to the core's rise
-    parameter real TAU_CORE        = 2.791e-7,   // s
+    parameter real T_CORE_DELAY    = 1.096e-6,   // s, from the injector firing to the core's rise
+    parameter real TAU_CORE        = 3.729e-7,   // s
 
     // Trim array and mirror
-    parameter real TRIM_GAIN       = 0.2482,     // trim current at code 128 over the core current
-    parameter real HALF_UNIT       = 0.5122,     // LSBs that the half-unit cell adds once done is high
+    parameter real TRIM_GAIN       = 0.2503,     // trim current at code 128 over the core current
+    parameter real HALF_UNIT       = 0.5058,     // LSBs that the half-unit cell adds once done is high
     parameter real COPY_GAIN       = 3.991,      // copy current over the trim current, at I_MIRROR_FIT
     parameter real I_MIRROR_FIT    = 2.5e-6,     // A, trim current of a calibrated output
     parameter real MIRROR_EXPONENT = 1.0025,     // power law of the copy's current about I_MIRROR_FIT, 1 for a ratio
     parameter real TAU_MIRROR      = 7.473e-8,   // s
-    parameter real C_SENSE_CHIP    = 2.555e-13,  // F, mirror, comparator input and wiring on rsense
+    parameter real C_SENSE_CHIP    = 2.563e-13,  // F, mirror, comparator input and wiring on rsense
 
     // Comparator
     parameter real OFFSET          = 3.125e-5,   // V, sense minus vref at which the decision turns high
