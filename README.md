@@ -121,20 +121,36 @@ wiring, and its own configuration of kind analog with DRC, LVS, extraction and o
 
 | Block | Area (signoff) | DRC and LVS | Row on the block alone | Figure |
 |---|---|---|---|---|
-| `mb_core` | 2104 um2 | no violation, 14 devices and 6 ports match | `core_current_untrimmed`, 5.5 to 18 uA | 7.15 to 13.93 uA |
+| `mb_core` | 2179 um2 | no violation, 14 devices and 6 ports match | `core_current_untrimmed`, 5.5 to 18 uA | 7.15 to 13.93 uA |
 | `mb_startup` | 283 um2 | no violation, 13 devices and 4 ports match | `startup_pullup_block`, at most 100 nA | 74.9 nA at ff_hot |
 | `mb_mirror` | 3882 um2 | no violation, 29 devices and 7 ports match | `mirror_steer_match`, -0.1 to 0.1% | -0.003 to 0.004% |
+| `mb_trim` | 13994 um2 | no violation, 35 devices and 23 ports match | `trim_major_step_sigma`, at most 0.5 LSB | 0.314 to 0.472 LSB, 30 samples |
 
-The core's NMOS 1:4 pair is drawn D BB A BB D with dummies, its PMOS mirror and cascodes D AA BB BB AA D, and
+The core's NMOS 1:4 pair is drawn D BB AA BB D with dummies, where the unit device shares its drain strip with a
+dummy finger whose gate, source and drain are all on `na`, so every island of the pair has the same two-finger
+shape. Its PMOS mirror and cascodes D AA BB BB AA D, and
 its res_high_po (1.41 um, 26.7 um long) has a dummy strip on each side. The mirror's PMOS diode and its output copy
 are common-centroid in two rows of ten fingers (D AA BBBB AA D over D BB AAAA BB D), and the NMOS input side is
 three islands of four fingers (D BB D, D A C D, D BB D), so the diode (A) and its cascode (C) see the same
 neighbours as the four mirror units (B). Every group has its own tap ring. The mirror fault (`tests/faults/mirror_contact_missing.patch`, the
 via that joins the output cascode to the `iout` strap left out) fails LVS of `signoff/mb_mirror.toml`.
 
+The trim array is 32 slices of eight units (pfet_01v8, W 20, L 10) in four rows of eight under four `vbp` gate
+plates, with the rows mirrored in pairs about shared `vdd` source strips. Bits 7 to 4 take 16, 8, 4 and 2 slices
+placed point-symmetric about the array centre, and bit 3 and the centre slice sit beside the centre. Every row
+ends in a 2 um dummy slice, and a dummy row runs above and below the array. The centre slice is split by 16
+cascodes (W 1, L 4) under one `vcp` plate into half units for bits 0 to 2, the half-unit cell and a dump, so
+the half unit is exactly half a unit. The bit cascodes and the steering switches are grouped by bit at the right,
+off the gate plates, and the code lines enter from the right edge. Every slice has one geometry because the kit's
+pfet_01v8 carries 3.9 times the current per um in a 1 um strip that it does in a wide one (design note "Trim
+slices of eight units at the unit's length"), and 32 slices rather than 255 unit strips keep the whole-circuit
+runs within CI's budget (design note "Trim array drawn within the CPU budget").
+
 | mb_core | mb_startup | mb_mirror |
 |---|---|---|
 | ![mb_core](doc/layout/mb_core.png) | ![mb_startup](doc/layout/mb_startup.png) | ![mb_mirror](doc/layout/mb_mirror.png) |
+
+![mb_trim](doc/layout/mb_trim.png)
 
 ## Ports
 
@@ -201,7 +217,7 @@ during the search must take it from elsewhere.
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the top level (`maiden_bias_analog` with every analog block, `maiden_bias` with the trim search as well) |
-| `layout/` | One Magic script a drawn block (mb_core, mb_startup, mb_mirror) |
+| `layout/` | One Magic script a drawn block (mb_core, mb_startup, mb_mirror, mb_trim) |
 | `rtl/` | `mb_sar` and its co-simulation top `mb_sar_cosim` (one input and one output vector for d_cosim), and its reset test in `rtl/tb/` |
 | `model/` | The real-number model, its fit from block runs (`fit.py`, with the block decks in `model/decks/`), the `model_startup` command, the logic bench, the trim transfer bench and the model records |
 | `flow/` | The stock OpenROAD flow of mb_sar with its constraints, and the derated slack at one corner |

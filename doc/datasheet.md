@@ -10,9 +10,9 @@ corrects process, the core resistor's spread and the temperature of the moment, 
 is the one that drives the load.
 
 Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted
-layout. mb_core, mb_startup and mb_mirror are drawn and simulate as extracted layout (capacitance only). The trim
-array, the comparator and the kit logic cells around them are schematic with estimated wire loads, so a run that
-holds them is marked "schematic and extracted".
+layout. mb_core, mb_startup, mb_mirror and mb_trim are drawn and simulate as extracted layout (capacitance only).
+The comparator and the kit logic cells around it are schematic with estimated wire loads, so a run that holds them
+is marked "schematic and extracted".
 
 ## Ports
 
@@ -31,8 +31,8 @@ holds them is marked "schematic and extracted".
 
 When the supply ramps up, the start-up's long PMOS stack charges its own channel and then the start node, and the
 injector pulls the core's PMOS gate line down once the start node reaches 0.56 to 0.68 V (the model's fit at
-ff_hot and ss_cold). The core is live 5.1 to
-8.6 us after the supply crosses 1.62 V. The discharge device then holds the start node low, and only the stack's
+ff_hot and ss_cold). The core is live 5.6 to
+9.3 us after the supply crosses 1.62 V. The discharge device then holds the start node low, and only the stack's
 pull-up current flows in the start-up branch.
 
 The wake pin rises at the crossing. On the third clock edge the search loads code 128 and waits ten more cycles
@@ -57,34 +57,34 @@ run folders of the last signoff run of `signoff/maiden_bias.toml` (see the READM
 <!-- characteristics: written by tools/datasheet_table.py from a signoff run -->
 | Characteristic | tt | ss_cold | ff_hot | Run and netlist |
 |---|---|---|---|---|
-| Output current after calibration, 20 ns ramp (uA) | 9.952 | 9.991 | 10.002 | wake_fast, schematic and extracted |
-| Output current after calibration, 20 us ramp (uA) | 9.952 | 9.991 | 10.002 | wake_slow, schematic and extracted |
-| Trim code reached | 128 | 176 | 96 | wake_fast, schematic and extracted |
-| Output current after calibration under mismatch (uA) | 9.998 ± 0.036 (9.929 to 10.070, 30 samples) | 9.998 ± 0.031 (9.917 to 10.057, 30 samples) | 10.002 ± 0.042 (9.917 to 10.083, 30 samples) | wake_fast, schematic and extracted |
-| Trim code reached under mismatch | 128.0 ± 5.2 (116.0 to 136.0, 30 samples) | 175.3 ± 8.7 (156.0 to 190.0, 30 samples) | 95.7 ± 3.5 (88.0 to 102.0, 30 samples) | wake_fast, schematic and extracted |
-| Untrimmed output at code 128, under mismatch (uA) | 10.007 ± 0.409 (9.363 to 11.005, 30 samples) | 7.313 ± 0.376 (6.729 to 8.224, 30 samples) | 13.395 ± 0.462 (12.654 to 14.540, 30 samples) | untrimmed, schematic and extracted |
-| Output change, 1.62 to 1.98 V (%) | 0.062 | 0.118 | -0.005 | line_reg, schematic and extracted |
-| Crossing to ready, 20 ns ramp (us) | 27.13 | 27.16 | 27.12 | wake_fast, schematic and extracted |
-| Crossing to ready, 20 us ramp (us) | 27.13 | 27.16 | 27.11 | wake_slow, schematic and extracted |
-| Supply current after calibration (uA) | 47.7 | 40.3 | 57.9 | wake_fast, schematic and extracted |
-| Output at code 64 against code/128 of code 128, code held (%) | -0.18 | -0.48 | -0.15 | trim_transfer, schematic and extracted |
-| Output at code 255 against code/128 of code 128, code held (%) | 0.23 | 0.39 | 0.52 | trim_transfer, schematic and extracted |
-| Core start-up time after the crossing (us) | 6.38 | 8.61 | 5.10 | wake_fast, schematic and extracted |
+| Output current after calibration, 20 ns ramp (uA) | 10.039 | 10.000 | 10.045 | wake_fast, schematic and extracted |
+| Output current after calibration, 20 us ramp (uA) | 10.039 | 10.000 | 10.045 | wake_slow, schematic and extracted |
+| Trim code reached | 128 | 180 | 90 | wake_fast, schematic and extracted |
+| Output current after calibration under mismatch (uA) | 9.992 ± 0.041 (9.915 to 10.066, 30 samples) | 9.997 ± 0.039 (9.924 to 10.098, 30 samples) | 9.988 ± 0.056 (9.867 to 10.091, 30 samples) | wake_fast, schematic and extracted |
+| Trim code reached under mismatch | 126.9 ± 5.7 (113.0 to 139.0, 30 samples) | 179.2 ± 9.7 (156.0 to 199.0, 30 samples) | 89.1 ± 3.7 (80.0 to 97.0, 30 samples) | wake_fast, schematic and extracted |
+| Untrimmed output at code 128, under mismatch (uA) | 10.088 ± 0.454 (9.203 to 11.239, 30 samples) | 7.147 ± 0.410 (6.364 to 8.194, 30 samples) | 14.345 ± 0.544 (13.272 to 15.710, 30 samples) | untrimmed, schematic and extracted |
+| Output change, 1.62 to 1.98 V (%) | 0.116 | 0.172 | 0.075 | line_reg, schematic and extracted |
+| Crossing to ready, 20 ns ramp (us) | 27.16 | 27.27 | 27.15 | wake_fast, schematic and extracted |
+| Crossing to ready, 20 us ramp (us) | 27.15 | 27.21 | 27.15 | wake_slow, schematic and extracted |
+| Supply current after calibration (uA) | 47.9 | 40.3 | 58.5 | wake_fast, schematic and extracted |
+| Output at code 64 against code/128 of code 128, code held (%) | -0.19 | -0.50 | -0.19 | trim_transfer, schematic and extracted |
+| Output at code 255 against code/128 of code 128, code held (%) | 0.26 | 0.44 | 0.57 | trim_transfer, schematic and extracted |
+| Core start-up time after the crossing (us) | 6.96 | 9.30 | 5.61 | wake_fast, schematic and extracted |
 | Core current, 2 ms ramp (uA) | 10.009 | 7.153 | 13.933 | core_ramp, extracted |
 | Start-up branch current once live (nA) | 48.6 | 28.2 | 74.9 | core_ramp, extracted |
-| Comparator offset (mV) | 0.06 ± 1.42 (-3.03 to 2.78, 30 samples) | 0.04 ± 1.58 (-3.34 to 2.72, 30 samples) | -0.03 ± 1.75 (-4.41 to 3.84, 30 samples) | comparator_offset, schematic and extracted |
-| Comparator decision time, 1.2 mV overdrive (ns) | 5.5 | 65.3 | 2.8 | comparator_decision, schematic and extracted |
-| Model start-up time (us) | 6.23 | 8.30 | 5.00 | model_startup, model |
-| Model start-up time against the transistors (%) | -2.29 | -3.61 | -2.06 | model_startup, model against wake on the 20 ns ramp |
+| Comparator offset (mV) | -0.03 ± 1.59 (-3.59 to 3.78, 30 samples) | -0.00 ± 1.69 (-3.53 to 3.41, 30 samples) | -0.20 ± 1.77 (-3.34 to 4.97, 30 samples) | comparator_offset, schematic and extracted |
+| Comparator decision time, 1.2 mV overdrive (ns) | 6.7 | 30.2 | 3.8 | comparator_decision, schematic and extracted |
+| Model start-up time (us) | 6.83 | 8.93 | 5.53 | model_startup, model |
+| Model start-up time against the transistors (%) | -1.97 | -4.02 | -1.51 | model_startup, model against wake on the 20 ns ramp |
 | Model start-up branch current (nA) | 48.6 | 28.2 | 74.9 | model_startup, model |
-| Model trim code reached | 129 | 176 | 96 | model_startup, model |
+| Model trim code reached | 128 | 180 | 90 | model_startup, model |
 <!-- end of characteristics -->
 
 The untrimmed output is the output at code 128 with `done` high, before any search. Its spread over corners and
 mismatch is what the trim removes. With the code held, the transfer is code/128 of the output at code 128 within
-0.52% at every corner (the `trim_transfer` rows above), so the search ends on code floor(128.5 x 10 uA / I) for an
-untrimmed output I. At ss_cold the three-sigma low end, 6.19 uA, gives code 207, and at ff_hot the high end,
-14.78 uA, gives code 86, so the stretch row `iout_untrimmed_range` (the target at least 8 codes inside the trim
+0.57% at every corner (the `trim_transfer` rows above), so the search ends on code floor(128.5 x 10 uA / I) for an
+untrimmed output I. At ss_cold the three-sigma low end, 5.92 uA, gives code 217, and at ff_hot the high end,
+15.98 uA, gives code 80, so the stretch row `iout_untrimmed_range` (the target at least 8 codes inside the trim
 range) is met at every corner. Over 100 samples a corner (`make mismatch`) the trimmed output stayed within the
 range that `doc/mismatch.md` records.
 
@@ -151,17 +151,20 @@ frequencies in that record were run.
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| mb_core | 2104 | drawn, signoff of `signoff/mb_core.toml` |
+| mb_core | 2179 | drawn, signoff of `signoff/mb_core.toml` |
 | mb_startup | 283 | drawn, signoff of `signoff/mb_startup.toml` |
 | mb_mirror | 3882 | drawn, signoff of `signoff/mb_mirror.toml` |
+| mb_trim | 13994 | drawn, signoff of `signoff/mb_trim.toml` |
 | mb_sar | 3358 | placed and routed die of the stock OpenROAD flow (`sar_flow`), 1018 um2 of cells |
-| mb_trim | about 17000, estimated | 5648 um2 of gate area times 3.0, the ratio of the mirror as drawn before its output was steered |
-| mb_comparator | about 3100, estimated | 1034 um2 of devices (gates, resistors and MIM capacitors) times 3.0 |
-| Total | about 29700, of which 9627 drawn or routed | |
+| mb_comparator | about 3100, estimated | 1027 um2 of devices (gates, resistors and MIM capacitors, from `cells/mb_comparator.spice`) times 3.0 |
+| Total | about 26800, of which 23696 drawn or routed | |
 
-The two estimates use the ratio of drawn area to gate area of mb_mirror, the drawn block most like an array of
-matched devices (mb_core's ratio is 4.7 and mb_startup's 2.9). The total is well over the plan's 0.018 mm2, because
-the trim array's unit sources carry 16 um2 of gate each for the matching of the 127 to 128 step.
+The comparator's estimate uses the ratio of drawn area to gate area of mb_mirror, the drawn block most like an
+array of matched devices (mb_core's ratio is 4.7 and mb_startup's 2.9). The total is over the plan's 0.018 mm2,
+mostly because the trim array carries 6400 um2 of slice gate for the matching of the 127 to 128 step. Its 32
+slices of 200 um2 take 25 um2 a unit, where the plan had 16, because a slice at the unit's 16 um2 a unit gave a
+major-step sigma of 0.47 LSB at ss_cold against the 0.5 LSB of `trim_major_step_sigma` (design note "Trim slices
+of eight units at the unit's length").
 
 ## Curves
 

@@ -30,3 +30,25 @@ the row is met there by 0.026 and 0.021 uA. The schematic figures above show how
 draw of the same circuit misses. A real cure is a finer step at the strong corner (a ninth bit, or a smaller unit
 with a wider array, which costs range at ss_cold), or a comparator whose offset is cancelled by the search (for
 example by swapping its inputs between two decisions). Neither was tried.
+
+**With the trim array drawn.** The drawn array gives each slice its own mismatch draw and, at ff_hot, about 6%
+more current at code 128 than the unit sources did, so the search ends near code 90 and a step is 1.11% of the
+output. The third attempt shrank the comparator's offset instead (design note "Comparator offset against its row
+on a new draw"): 1.77 mV sigma at ff_hot over the signoff run's 30 samples, from 2.11 mV on the same seeds. The
+band at ff_hot over those 30 samples is still 9.821 to 10.156 uA (sigma 0.056 uA, `signoff run
+signoff/maiden_bias.toml`, 2026-12-25), and over 100 samples a corner 9.844 to 10.161 uA (sigma 0.053 uA, `make
+mismatch`, recorded in `doc/mismatch.md`), while tt and ss_cold hold it with 0.034 uA sigma.
+
+| Attempt | Band at ff_hot (uA) | Sigma (uA) |
+|---|---|---|
+| Preamp input pair doubled (schematic, 30 samples) | 9.826 to 10.197 | 0.062 |
+| Bit 0 given a two-cycle trial (schematic, 30 samples) | 9.827 to 10.182 | 0.059 |
+| Comparator offset from 2.0 to 1.7 mV sigma, with the drawn array (signoff run, 30 samples) | 9.821 to 10.156 | 0.056 |
+| The same, `make mismatch` (100 samples) | 9.844 to 10.161 | 0.053 |
+
+At ff_hot the three terms are now about equal: rounding to the nearest step (0.32% sigma, 0.032 uA), the
+comparator's offset (0.30%, 0.030 uA) and what is left of the trim's own differential error at the codes that the
+search passes through (about 0.030 uA, the remainder of the 100-sample sigma). Their root sum, three times over,
+is about 1.6% against the row's 1.5%. No one of them can be removed by a small change, so the row stays in
+`signoff/pending` with this record. A ninth trim bit would halve the first term, and swapping the comparator's
+inputs between two decisions would cancel the second.
