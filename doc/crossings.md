@@ -10,8 +10,8 @@ The corners are:
 - ss_hot_low_vdd (ss, 1.62 V, 85 C, high resistance and capacitance)
 - ff_cold_high_vdd (ff, 1.98 V, -40 C, low resistance and capacitance)
 
-Each block's shortest bench ran once at each, on the extracted layout of the drawn blocks and the
-schematic of the others.
+Each block's shortest bench ran once at each.
+`mb_core`, `mb_mirror`, `mb_startup` and `mb_trim` ran from their extracted layout, `mb_comparator` from its schematic and the kit's logic cells (`sky130_fd_sc_hd__and2_1` and `sky130_fd_sc_hd__inv_1`) from their schematics.
 
 ## Figures
 
@@ -32,10 +32,10 @@ schematic of the others.
 | core_ramp | ff_hot_low_vdd | i_core_ua = 13.927, i_startup_na = 35.874 |
 | core_ramp | ss_cold_low_rc | i_core_ua = 10.495, i_startup_na = 28.165 |
 | core_ramp | ss_hot_low_vdd | i_core_ua = 9.7126, i_startup_na = 27.269 |
-| core_loop | ff_cold_high_vdd | loop_gain_peak = 0.53797, loop_gain_dc = 0.53797 |
+| core_loop | ff_cold_high_vdd | loop_gain_peak = 0.53798, loop_gain_dc = 0.53798 |
 | core_loop | ff_hot_high_rc | loop_gain_peak = 0.51857, loop_gain_dc = 0.51857 |
-| core_loop | ff_hot_low_vdd | loop_gain_peak = 0.54748, loop_gain_dc = 0.54748 |
-| core_loop | ss_cold_low_rc | loop_gain_peak = 0.54203, loop_gain_dc = 0.54203 |
+| core_loop | ff_hot_low_vdd | loop_gain_peak = 0.54749, loop_gain_dc = 0.54749 |
+| core_loop | ss_cold_low_rc | loop_gain_peak = 0.54204, loop_gain_dc = 0.54204 |
 | core_loop | ss_hot_low_vdd | loop_gain_peak = 0.52276, loop_gain_dc = 0.52276 |
 | mirror_fold | ff_cold_high_vdd | fold_margin_mv = 209.2, iout_ua = 9.9552, idd_ua = 21.16 |
 | mirror_fold | ff_hot_high_rc | fold_margin_mv = 263.26, iout_ua = 10.035, idd_ua = 21.168 |
@@ -47,50 +47,50 @@ schematic of the others.
 | mirror_steer | ff_hot_low_vdd | steer_err_pct = 0.0058868, isense_ua = 9.8325, iout_ua = 9.8331 |
 | mirror_steer | ss_cold_low_rc | steer_err_pct = 0.0049623, isense_ua = 9.6734, iout_ua = 9.6739 |
 | mirror_steer | ss_hot_low_vdd | steer_err_pct = 0.00093519, isense_ua = 9.7858, iout_ua = 9.7858 |
-| comparator_kick | ff_cold_high_vdd | kick_mv = 0.0055693, hold_errors = 0, decide_ns = 3.3654, preamp_gain = 5.4102, idd_on_ua = 5.8586, idd_off_na = 3.1069 |
-| comparator_kick | ff_hot_high_rc | kick_mv = 0.099259, hold_errors = 0, decide_ns = 3.164, preamp_gain = 5.2939, idd_on_ua = 5.6066, idd_off_na = 2.2534 |
-| comparator_kick | ff_hot_low_vdd | kick_mv = 0.063378, hold_errors = 0, decide_ns = 5.0911, preamp_gain = 4.0987, idd_on_ua = 7.6193, idd_off_na = 2.1442 |
-| comparator_kick | ss_cold_low_rc | kick_mv = 0.0020299, hold_errors = 0, decide_ns = 86.578, preamp_gain = 5.3315, idd_on_ua = 5.7941, idd_off_na = 2.8672 |
-| comparator_kick | ss_hot_low_vdd | kick_mv = 0.0039879, hold_errors = 0, decide_ns = 10.333, preamp_gain = 5.5589, idd_on_ua = 5.4841, idd_off_na = 3.8904 |
-| comparator_decision | ff_cold_high_vdd | decide_max_ns = 3.2447, decide_min_ns = 3.2207, decisions = 7 |
-| comparator_decision | ff_hot_high_rc | decide_max_ns = 3.0596, decide_min_ns = 3.0065, decisions = 7 |
-| comparator_decision | ff_hot_low_vdd | decide_max_ns = 4.9826, decide_min_ns = 4.9079, decisions = 7 |
-| comparator_decision | ss_cold_low_rc | decide_max_ns = 88.297, decide_min_ns = 88.09, decisions = 7 |
-| comparator_decision | ss_hot_low_vdd | decide_max_ns = 10.204, decide_min_ns = 10.028, decisions = 7 |
-| trim_step | ff_cold_high_vdd | residual_lsb = 0.10902, lsb_mv = 4.567, residual_down_lsb = 0.10902, residual_up_lsb = 0.067035, residual_top_lsb = 0.075408 |
-| trim_step | ff_hot_high_rc | residual_lsb = 0.16614, lsb_mv = 4.4743, residual_down_lsb = 0.16614, residual_up_lsb = 0.096215, residual_top_lsb = 0.073441 |
-| trim_step | ff_hot_low_vdd | residual_lsb = 0.19523, lsb_mv = 6.1307, residual_down_lsb = 0.12462, residual_up_lsb = 0.072809, residual_top_lsb = 0.19523 |
-| trim_step | ss_cold_low_rc | residual_lsb = 0.086959, lsb_mv = 4.7493, residual_down_lsb = 0.086959, residual_up_lsb = 0.061936, residual_top_lsb = 0.073023 |
-| trim_step | ss_hot_low_vdd | residual_lsb = 0.13009, lsb_mv = 4.819, residual_down_lsb = 0.13009, residual_up_lsb = 0.076316, residual_top_lsb = 0.11386 |
-| trim_transfer | ff_cold_high_vdd | linearity_err_pct = -0.20553, err_64_pct = -0.20553, err_255_pct = 0.15969, i_128_ua = 9.7199, i_64_ua = 4.85, i_255_ua = 19.395 |
-| trim_transfer | ff_hot_high_rc | linearity_err_pct = 0.35757, err_64_pct = -0.035478, err_255_pct = 0.35757, i_128_ua = 9.5222, i_64_ua = 4.7594, i_255_ua = 19.038 |
-| trim_transfer | ff_hot_low_vdd | linearity_err_pct = 0.29437, err_64_pct = -0.13564, err_255_pct = 0.29437, i_128_ua = 13.277, i_64_ua = 6.6296, i_255_ua = 26.529 |
-| trim_transfer | ss_cold_low_rc | linearity_err_pct = -0.43965, err_64_pct = -0.43965, err_255_pct = 0.24968, i_128_ua = 10.081, i_64_ua = 5.0183, i_255_ua = 20.133 |
-| trim_transfer | ss_hot_low_vdd | linearity_err_pct = 0.30436, err_64_pct = -0.22619, err_255_pct = 0.30436, i_128_ua = 10.252, i_64_ua = 5.1144, i_255_ua = 20.486 |
-| wake_fast | ff_cold_high_vdd | iout_ua = 9.9868, t_ready_us = 27.131, t_done_us = 26.997, idd_ua = 48.421, code = 131, core_start_us = 4.2156, core_ua = 10.193 |
-| wake_fast | ff_hot_high_rc | iout_ua = 10.008, t_ready_us = 27.11, t_done_us = 26.997, idd_ua = 46.406, code = 134, core_start_us = 5.3625, core_ua = 9.4589 |
-| wake_fast | ff_hot_low_vdd | iout_ua = 10.002, t_ready_us = 27.112, t_done_us = 26.997, idd_ua = 57.696, code = 96, core_start_us = 7.3135, core_ua = 13.927 |
-| wake_fast | ss_cold_low_rc | iout_ua = 10.041, t_ready_us = 27.49, t_done_us = 26.997, idd_ua = 49.015, code = 127, core_start_us = 8.3505, core_ua = 10.495 |
-| wake_fast | ss_hot_low_vdd | iout_ua = 9.9717, t_ready_us = 27.126, t_done_us = 26.997, idd_ua = 46.983, code = 124, core_start_us = 9.4694, core_ua = 9.7126 |
+| comparator_kick | ff_cold_high_vdd | kick_mv = 0.01373, hold_errors = 0, decide_ns = 4.3182, preamp_gain = 5.4473, idd_on_ua = 5.1308, idd_off_na = 5.9197 |
+| comparator_kick | ff_hot_high_rc | kick_mv = 0.2752, hold_errors = 0, decide_ns = 4.0527, preamp_gain = 5.3171, idd_on_ua = 5.2149, idd_off_na = 3.9926 |
+| comparator_kick | ff_hot_low_vdd | kick_mv = 0.17761, hold_errors = 0, decide_ns = 7.6698, preamp_gain = 4.0923, idd_on_ua = 6.8745, idd_off_na = 3.8701 |
+| comparator_kick | ss_cold_low_rc | kick_mv = 0.0020297, hold_errors = 0, decide_ns = 34.785, preamp_gain = 5.3357, idd_on_ua = 5.0802, idd_off_na = 5.469 |
+| comparator_kick | ss_hot_low_vdd | kick_mv = 0.011869, hold_errors = 0, decide_ns = 10.974, preamp_gain = 5.6326, idd_on_ua = 5.0538, idd_off_na = 7.3448 |
+| comparator_decision | ff_cold_high_vdd | decide_max_ns = 4.2627, decide_min_ns = 4.2283, decisions = 7 |
+| comparator_decision | ff_hot_high_rc | decide_max_ns = 3.9647, decide_min_ns = 3.9184, decisions = 7 |
+| comparator_decision | ff_hot_low_vdd | decide_max_ns = 7.6092, decide_min_ns = 7.5324, decisions = 7 |
+| comparator_decision | ss_cold_low_rc | decide_max_ns = 35.224, decide_min_ns = 35.081, decisions = 7 |
+| comparator_decision | ss_hot_low_vdd | decide_max_ns = 11.002, decide_min_ns = 10.809, decisions = 7 |
+| trim_step | ff_cold_high_vdd | residual_lsb = 0.12527, lsb_mv = 4.3614, residual_down_lsb = 0.12527, residual_up_lsb = 0.083086, residual_top_lsb = 0.076539 |
+| trim_step | ff_hot_high_rc | residual_lsb = 0.15969, lsb_mv = 4.4588, residual_down_lsb = 0.15969, residual_up_lsb = 0.11984, residual_top_lsb = 0.081764 |
+| trim_step | ff_hot_low_vdd | residual_lsb = 0.12666, lsb_mv = 6.424, residual_down_lsb = 0.11841, residual_up_lsb = 0.087398, residual_top_lsb = 0.12666 |
+| trim_step | ss_cold_low_rc | residual_lsb = 0.087102, lsb_mv = 5.0273, residual_down_lsb = 0.087102, residual_up_lsb = 0.076997, residual_top_lsb = 0.076251 |
+| trim_step | ss_hot_low_vdd | residual_lsb = 0.13418, lsb_mv = 4.9552, residual_down_lsb = 0.13418, residual_up_lsb = 0.092989, residual_top_lsb = 0.1266 |
+| trim_transfer | ff_cold_high_vdd | linearity_err_pct = -0.2253, err_64_pct = -0.2253, err_255_pct = 0.19909, i_128_ua = 9.2804, i_64_ua = 4.6297, i_255_ua = 18.525 |
+| trim_transfer | ff_hot_high_rc | linearity_err_pct = 0.39011, err_64_pct = -0.054256, err_255_pct = 0.39011, i_128_ua = 9.4876, i_64_ua = 4.7412, i_255_ua = 18.975 |
+| trim_transfer | ff_hot_low_vdd | linearity_err_pct = 0.29465, err_64_pct = -0.16994, err_255_pct = 0.29465, i_128_ua = 14.21, i_64_ua = 7.0928, i_255_ua = 28.392 |
+| trim_transfer | ss_cold_low_rc | linearity_err_pct = -0.44216, err_64_pct = -0.44216, err_255_pct = 0.24806, i_128_ua = 10.676, i_64_ua = 5.3142, i_255_ua = 21.321 |
+| trim_transfer | ss_hot_low_vdd | linearity_err_pct = 0.33615, err_64_pct = -0.23439, err_255_pct = 0.33615, i_128_ua = 10.545, i_64_ua = 5.26, i_255_ua = 21.078 |
+| wake_fast | ff_cold_high_vdd | iout_ua = 9.9727, t_ready_us = 27.162, t_done_us = 26.997, idd_ua = 48.183, code = 137, core_start_us = 4.684, core_ua = 10.193 |
+| wake_fast | ff_hot_high_rc | iout_ua = 10.049, t_ready_us = 27.193, t_done_us = 26.997, idd_ua = 46.485, code = 135, core_start_us = 5.934, core_ua = 9.4589 |
+| wake_fast | ff_hot_low_vdd | iout_ua = 10.037, t_ready_us = 27.152, t_done_us = 26.997, idd_ua = 58.247, code = 90, core_start_us = 7.9348, core_ua = 13.927 |
+| wake_fast | ss_cold_low_rc | iout_ua = 9.9693, t_ready_us = 27.188, t_done_us = 26.998, idd_ua = 49.174, code = 119, core_start_us = 8.995, core_ua = 10.494 |
+| wake_fast | ss_hot_low_vdd | iout_ua = 10.01, t_ready_us = 27.183, t_done_us = 26.997, idd_ua = 47.221, code = 121, core_start_us = 10.175, core_ua = 9.7127 |
 
 ## Rows
 
 As printed by the run:
 
 ```
-row iout_trimmed_typ, met on the schematic: 10.0415 uA (at least 9.6, at most 10.4) at ss_cold_low_rc; 5 values from 9.9717 to 10.041
-row iout_trimmed, met on the schematic: 10.0415 uA (at least 9.6, at most 10.4) at ss_cold_low_rc; 5 values from 9.9717 to 10.041
-row ready_fast_ramp, met on the schematic: 27.4896 us (at most 30) at ss_cold_low_rc; 5 values from 27.11 to 27.49
-row core_start_slow_ramp, met: 9.45894 uA (at least 2.5) at ff_hot_high_rc; 5 values from 9.4589 to 13.927
+row iout_trimmed_typ, met on the schematic: 10.0493 uA (at least 9.6, at most 10.4) at ff_hot_high_rc; 5 values from 9.9693 to 10.049
+row iout_trimmed, met on the schematic: 10.0493 uA (at least 9.6, at most 10.4) at ff_hot_high_rc; 5 values from 9.9693 to 10.049
+row ready_fast_ramp, met on the schematic: 27.1927 us (at most 30) at ff_hot_high_rc; 5 values from 27.152 to 27.193
+row core_start_slow_ramp, met: 9.45893 uA (at least 2.5) at ff_hot_high_rc; 5 values from 9.4589 to 13.927
 row startup_current, met: 85.4053 nA (at most 100) at ff_cold_high_vdd; 5 values from 27.269 to 85.405
 row startup_current_stretch, missed: 85.4053 nA (at most 30) at ff_cold_high_vdd; 5 values from 27.269 to 85.405, 3 outside
-row core_loop_gain, met on the schematic: 0.5474839 V/V (at most 0.8) at ff_hot_low_vdd; 5 values from 0.51857 to 0.54748
-row supply_current, met on the schematic: 57.6964 uA (at most 70) at ff_hot_low_vdd; 5 values from 46.406 to 57.696
-row supply_current_low, missed on the schematic: 57.6964 uA (at most 50) at ff_hot_low_vdd; 5 values from 46.406 to 57.696, 1 outside
-row comparator_kick, met on the schematic: 0.0992588 mV (at most 0.5) at ff_hot_high_rc; 5 values from 0.0020299 to 0.099259
+row core_loop_gain, met on the schematic: 0.5474858 V/V (at most 0.8) at ff_hot_low_vdd; 5 values from 0.51857 to 0.54749
+row supply_current, met on the schematic: 58.247 uA (at most 70) at ff_hot_low_vdd; 5 values from 46.485 to 58.247
+row supply_current_low, missed on the schematic: 58.247 uA (at most 50) at ff_hot_low_vdd; 5 values from 46.485 to 58.247, 1 outside
+row comparator_kick, met on the schematic: 0.275205 mV (at most 0.5) at ff_hot_high_rc; 5 values from 0.0020297 to 0.2752
 row comparator_hold, met on the schematic: 0 count (at least 0, at most 0) at ss_cold_low_rc; 5 values from 0 to 0
 row mirror_fold_headroom, met on the schematic: 209.202 mV (at least 50) at ff_cold_high_vdd; 5 values from 209.2 to 277.37
-row comparator_decision_time, met on the schematic: 88.2969 ns (at most 250) at ss_cold_low_rc; 5 values from 3.0596 to 88.297
-row trim_transfer_linearity, met on the schematic: -0.439647 % (at least -1, at most 1) at ss_cold_low_rc; 5 values from -0.43965 to 0.35757
-row trim_step_settling, met on the schematic: 0.195231 LSB (at most 0.25) at ff_hot_low_vdd; 5 values from 0.086959 to 0.19523
+row comparator_decision_time, met on the schematic: 35.2238 ns (at most 250) at ss_cold_low_rc; 5 values from 3.9647 to 35.224
+row trim_transfer_linearity, met on the schematic: -0.442163 % (at least -1, at most 1) at ss_cold_low_rc; 5 values from -0.44216 to 0.39011
+row trim_step_settling, met on the schematic: 0.159691 LSB (at most 0.25) at ff_hot_high_rc; 5 values from 0.087102 to 0.15969
 ```

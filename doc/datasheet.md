@@ -95,57 +95,58 @@ against the stretch row").
 ### Output compliance and noise
 
 These come from `make datasheet`, which ran `compliance` and `output_noise` through `signoff sim` at each corner
-with the code held at 128 and `done` high (schematic and extracted). The output stays within 1% of its 0.6 V value
-up to 1.46 V at tt, 1.34 V at ss_cold and 1.57 V at ff_hot, with an output resistance of 555 to 628 MOhm about
-0.6 V. The output current noise is an estimate from `.noise` about the operating point, since ngspice has no
-periodic noise analysis (the comparator's clock is gated off once `done` is high): 40.2 pA/rtHz at 1 kHz,
-8.7 pA/rtHz at 100 kHz and 8.1 nA rms from 10 Hz to 1 MHz at tt.
+with the code held at 128 and `done` high (schematic and extracted), so the output is the untrimmed one of each
+corner (10.04, 7.10 and 14.28 uA). The output stays within 1% of its 0.6 V value up to 1.46 V at tt, 1.35 V at
+ss_cold and 1.56 V at ff_hot, with an output resistance of 560 to 614 MOhm about 0.6 V. The output current noise
+is an estimate from `.noise` about the operating point, since ngspice has no periodic noise analysis (the
+comparator's clock is gated off once `done` is high): 47.6 pA/rtHz at 1 kHz, 9.8 pA/rtHz at 100 kHz and 8.8 nA
+rms from 10 Hz to 1 MHz at tt.
 
 | Corner | Compliance (V) | Output resistance (MOhm) | Noise at 1 kHz (pA/rtHz) | Noise at 100 kHz (pA/rtHz) | 10 Hz to 1 MHz (nA rms) |
 |---|---|---|---|---|---|
-| tt | 1.458 | 617 | 40.2 | 8.69 | 8.14 |
-| ss_cold | 1.344 | 555 | 33.6 | 7.18 | 6.66 |
-| ff_hot | 1.567 | 628 | 48.6 | 10.4 | 9.85 |
+| tt | 1.457 | 614 | 47.6 | 9.80 | 8.81 |
+| ss_cold | 1.345 | 560 | 38.4 | 7.85 | 6.99 |
+| ff_hot | 1.559 | 599 | 61.8 | 12.5 | 11.3 |
 
 ### Drift with the code held
 
 The search runs at every wake, so the output is right at the temperature of the wake. Between wakes the code is
-held, and the output then follows the core's temperature coefficient. `drift` holds the code that the search
-reached at 27 C at each corner's process and supply and sweeps the temperature from -40 to 85 C (`make datasheet`,
-schematic and extracted). The output rises by about 0.26% a degree, so a calibration at 27 C holds within 4% from
-about 11 to 42 C. A receiver that must stay within 4% over a wider swing has to wake, and so recalibrate, at least
-every 15 C or so of temperature change.
+held, and the output then follows the temperature coefficient of the core and the trim slices together. `drift`
+holds the code that the search reached at 27 C at each corner's process and supply and sweeps the temperature
+from -40 to 85 C (`make datasheet`, schematic and extracted). The output rises by about 0.32% a degree, so a
+calibration at 27 C holds within 4% from about 15 to 39 C. A receiver that must stay within 4% over a wider swing
+has to wake, and so recalibrate, at least every 12 C or so of temperature change. With the 1 um unit sources that
+the slices replaced, the drift was about 0.26% a degree (design note "Trim slices of eight units at the unit's
+length").
 
 | Corner | Code held | Output at -40 / 27 / 85 C (uA) | Drift (%/C) | Within 4% of the 27 C value |
 |---|---|---|---|---|
-| tt | 128 | 8.261 / 9.952 / 11.462 | 0.257 | 11.3 to 42.6 C |
-| ss_cold | 144 | 8.170 / 9.958 / 11.583 | 0.274 | 12.3 to 41.6 C |
-| ff_hot | 110 | 8.388 / 10.024 / 11.457 | 0.245 | 10.5 to 43.4 C |
+| tt | 128 | 7.941 / 10.039 / 11.994 | 0.323 | 14.6 to 39.3 C |
+| ss_cold | 144 | 7.993 / 10.010 / 11.915 | 0.313 | 14.2 to 39.6 C |
+| ff_hot | 108 | 7.866 / 10.047 / 12.051 | 0.333 | 14.9 to 38.9 C |
 
 ### Supply ripple
 
 `ripple` holds the code that the search reached at each corner and reads the output current per volt of AC on
 the supply, with the output at 0.6 V, from 1 kHz to 10 MHz (`make datasheet`, an AC run about the operating
-point, schematic and extracted). At 1 kHz the output moves by 17 to 27 nA per volt. From about 10 kHz the
+point, schematic and extracted). At 1 kHz the output moves by 26 to 53 nA per volt. From about 10 kHz the
 response rises roughly in proportion to frequency, and it flattens above 2 MHz. At 1 MHz 10 mV of ripple moves
-the output by about 75 nA at tt (0.75%).
+the output by about 60 nA at tt (0.6%).
 
 | Corner | Code held | 1 kHz | 100 kHz | 1 MHz | 10 MHz (uA/V) |
 |---|---|---|---|---|---|
-| tt | 128 | 0.027 | 1.11 | 7.53 | 13.2 |
-| ss_cold | 176 | 0.017 | 1.63 | 10.4 | 23.8 |
-| ff_hot | 96 | 0.022 | 0.84 | 6.02 | 8.25 |
+| tt | 128 | 0.035 | 0.80 | 6.03 | 11.5 |
+| ss_cold | 180 | 0.053 | 1.28 | 8.56 | 20.7 |
+| ff_hot | 90 | 0.026 | 0.64 | 4.99 | 7.84 |
 
 ### Clock frequency
 
 The search must end within 30 us of the crossing. From the real-number model fitted at each corner, the 27
-cycles end within that time from 0.9 MHz up, and the code stays on the transistors' 1 MHz code (128 at tt, 176 at
-ss_cold, 96 at ff_hot) from 1.1 to 2 MHz at every corner, and up to 3 MHz at tt and ff_hot (`make
-model-records`, recorded in `doc/model-records.md`). At tt from 0.5 to 1 MHz the model ends on 129, one step
-above the transistors, because at its bit-0 decision (code 129) its sense node sits 0.05 mV below the comparator's
-threshold and the transistors' sense node 0.01 mV above it. Above 2 MHz at ss_cold the first trials come before the core has
-settled, and the code departs (224 at 2.5 MHz). Below 0.9 MHz the 27 cycles take longer than 30 us. Only the
-frequencies in that record were run.
+cycles end within that time from 0.9 MHz up, and the code stays on the transistors' 1 MHz code (128 at tt, 180 at
+ss_cold, 90 at ff_hot) from 0.5 to 1.8 MHz at every corner (`make model-records`, recorded in
+`doc/model-records.md`). Above that the first trials come before the core has settled: at ss_cold the code departs
+from 2 MHz (192, and 224 at 2.5 MHz), at tt at 3 MHz (192), and at ff_hot it moves by one step at 2.5 and 3 MHz.
+Below 0.9 MHz the 27 cycles take longer than 30 us. Only the frequencies in that record were run.
 
 ## Area
 
@@ -199,8 +200,7 @@ itself.
 `model_startup` runs every block through the netlists of its corner, fits the model, runs it on the 20 ns ramp
 and compares its core start-up time with the whole circuit on the same ramp. The specification asks for 20%.
 The table above gives the figures at each corner, and `doc/model-records.md` gives the calibration over
-temperature, where model and transistors reached the same code at -40, 0 and 85 C, and 129 against 128
-at 27 C (see Clock frequency above). The model's defaults are
+temperature, where model and transistors reached the same code at -40, 0, 27 and 85 C. The model's defaults are
 the tt fit that `model_startup` makes in signoff, and `tests/test_model_defaults.py` runs that fit under `make test` and holds
 every default within 0.5% of it. The logic bench runs on those defaults, and `make model-records` compiles
 with the fits that its own corner runs wrote. The planted fault with a quarter-length start-up stack raises the model's start-up branch current to

@@ -26,3 +26,9 @@ ratio but not the ratio between bits.
 These come from `signoff sim signoff/mb_trim.toml trim_major_step --corner tt,ss_cold,ff_hot --schematic
 --samples 30`, the first in a scratch copy of the project with the array before. The row
 `trim_major_step_sigma` allows 0.5 LSB, which the array before would have missed at ss_cold on these seeds.
+
+**Drift.** The wide slices carry less of their current at their edges, and the edge current of a 1 um strip has
+a temperature law of its own. With the code held from 27 C, the output now rises by 0.31 to 0.33% a degree over
+the corners, against 0.25 to 0.27% with the unit sources, so a calibration holds within 4% from about 15 to 39 C
+instead of 11 to 42 C (`drift`, `make datasheet`). No row bounds the drift, because the search runs at every
+wake. It is recorded in the datasheet.
