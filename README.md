@@ -25,93 +25,98 @@ temperature of the moment.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/maiden_bias.toml` on 2026-12-25 that ended
-`SIGNOFF PASS`, and the drawn blocks' own configurations each ended `SIGNOFF PASS` on the same tree. mb_core,
-mb_startup and mb_mirror are drawn, and every bench that holds them simulates their extracted layout (capacitance
-only). The trim array, the comparator and the kit logic cells stay schematic, so a run that holds one of them
-counts as a schematic run. In the Netlist column, "extracted" means that every block of the run was extracted,
-"schematic and extracted" that the drawn blocks were extracted and the rest was schematic, and "model" that the
-figure comes from the real-number model, fitted at that corner from block runs that were themselves schematic
-and extracted. Mismatch is 30 fixed-seed samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from one run of `signoff run signoff/maiden_bias.toml` on 2026-12-25, on commit
+@COMMIT@, which ended `SIGNOFF OPEN` with `iout_mismatch_3sigma_tight` on the pending list, and the drawn blocks'
+own configurations each ended `SIGNOFF PASS` on the same tree. mb_core, mb_startup, mb_mirror and mb_trim are
+drawn, and every bench that holds them simulates their extracted layout (capacitance only). The comparator and
+the kit logic cells stay schematic, so a run that holds one of them counts as a schematic run. In the Netlist
+column, "extracted" means that every block of the run was extracted, "schematic and extracted" that the drawn
+blocks were extracted and the rest was schematic, and "model" that the figure comes from the real-number model,
+fitted at that corner from block runs that were themselves schematic and extracted. Mismatch is 30 fixed-seed
+samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
+1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 9.952 uA | tt | schematic and extracted | met |
-| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 9.952 uA (9.952 to 10.002) | tt | schematic and extracted | met |
-| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 9.952 uA (9.952 to 10.002) | tt | schematic and extracted | met |
-| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 9.929 uA (9.929 to 10.066) | tt, sample 2 | schematic and extracted | met |
-| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 10.129 uA (band 9.876 to 10.129) | ff_hot | schematic and extracted | met |
-| The same, tight (`iout_mismatch_3sigma_tight`) | 9.85 to 10.15 uA | 10.129 uA (band 9.876 to 10.129) | ff_hot | schematic and extracted | met |
-| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.16 us | ss_cold | schematic and extracted | met |
-| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.16 us | ss_cold | schematic and extracted | met |
+| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 10.039 uA | tt | schematic and extracted | met |
+| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 10.045 uA (10.000 to 10.045) | ff_hot | schematic and extracted | met |
+| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 10.045 uA (10.000 to 10.045) | ff_hot | schematic and extracted | met |
+| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 9.867 uA (9.867 to 10.073) | ff_hot, sample 8 | schematic and extracted | met |
+| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 9.821 uA (band 9.821 to 10.156) | ff_hot | schematic and extracted | met |
+| The same, tight (`iout_mismatch_3sigma_tight`) | 9.85 to 10.15 uA | 9.821 uA (band 9.821 to 10.156) | ff_hot | schematic and extracted | missed, pending |
+| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.27 us | ss_cold | schematic and extracted | met |
+| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.21 us | ss_cold | schematic and extracted | met |
 | Core current after the 2 ms ramp (`core_start_slow_ramp`) | at least 2.5 uA | 7.15 uA (7.15 to 13.93) | ss_cold | extracted | met |
 | Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | extracted | met |
 | Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 74.9 nA | ff_hot | extracted | missed, stretch row |
 | Core loop gain peak (`core_loop_gain`) | at most 0.8 | 0.547 | ff_hot | schematic and extracted | met |
-| Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.118% | ss_cold | schematic and extracted | met |
-| Supply current after calibration (`supply_current`) | at most 70 uA | 47.7 uA | tt | schematic and extracted | met |
-| Supply current after calibration, low (`supply_current_low`) | at most 50 uA | 47.7 uA | tt | schematic and extracted | met |
-| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -2.29% | tt | model | met |
+| Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.172% | ss_cold | schematic and extracted | met |
+| Supply current after calibration (`supply_current`) | at most 70 uA | 47.9 uA | tt | schematic and extracted | met |
+| Supply current after calibration, low (`supply_current_low`) | at most 50 uA | 47.9 uA | tt | schematic and extracted | met |
+| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -1.97% | tt | model | met |
 | Model start-up branch current (`model_startup_current`) | at most 100 nA | 74.9 nA (28.2 to 74.9) | ff_hot | model | met |
 | Logic bench failures (`logic_bench`) | 0 | 0 | one run, waits of 10 and 0 cycles | model and RTL | met |
 | Outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | one run | RTL | met |
 | Violations after routing, stock flow (`logic_routed`) | 0 | 0 | one run | routed mb_sar | met |
 | Worst slack, slow corner, 5% derate (`logic_slack_slow`) | at least 0 | 0.651 ns | ss, -40 C, 1.60 V | routed mb_sar | met |
 | Worst slack, fast corner, 5% derate (`logic_slack_fast`) | at least 0 | 0.174 ns | ff, 100 C, 1.95 V | routed mb_sar | met |
-| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 6.19 uA (band 6.19 to 14.78) | ss_cold | schematic and extracted | met, stretch row |
-| Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.75 mV (1.42 at tt, 1.58 at ss_cold) | ff_hot | schematic and extracted | met |
-| Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.116 mV | ff_hot | schematic and extracted | met |
+| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 5.92 uA (band 5.92 to 15.98) | ss_cold | schematic and extracted | met, stretch row |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.77 mV (1.59 at tt, 1.69 at ss_cold) | ff_hot | schematic and extracted | met |
+| Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.321 mV | ff_hot | schematic and extracted | met |
 | Comparator decision held through reset (`comparator_hold`) | 0 errors | 0 | every corner | schematic and extracted | met |
-| Comparator decision time, 1.2 mV overdrive (`comparator_decision_time`) | at most 250 ns | 65.3 ns (5.5 at tt, 2.8 at ff_hot) | ss_cold | schematic and extracted | met |
+| Comparator decision time, 1.2 mV overdrive (`comparator_decision_time`) | at most 250 ns | 30.2 ns (6.7 at tt, 3.8 at ff_hot) | ss_cold | schematic and extracted | met |
 | Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 245 mV | ss_cold | extracted | met |
-| Trim transfer, codes 64 and 255 against code/128 (`trim_transfer_linearity`) | -1 to 1% | 0.52% (-0.48 at ss_cold, 0.23 at tt) | ff_hot | schematic and extracted | met |
-| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.133 step | tt | schematic and extracted | met |
+| Trim transfer, codes 64 and 255 against code/128 (`trim_transfer_linearity`) | -1 to 1% | 0.57% (-0.50 at ss_cold, 0.26 at tt) | ff_hot | schematic and extracted | met |
+| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.146 step | ff_hot | schematic and extracted | met |
+| Major trim step sigma, code 127 to 128 (`trim_major_step_sigma`, `signoff/mb_trim.toml`) | at most 0.5 LSB | 0.472 LSB (0.370 at tt, 0.314 at ff_hot) | ss_cold | extracted | met |
 
 The project's own rows, which come from the design reviews and the model, are `iout_mismatch_3sigma`,
 `iout_mismatch_3sigma_tight`, `supply_current_low`, `model_startup_current`, `iout_untrimmed_range`,
 `comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `comparator_decision_time`,
-`mirror_fold_headroom`, `trim_transfer_linearity` and `trim_step_settling`. The others are the specification's
-locked rows. `signoff/pending`, the list of what is not met or not built, is empty.
+`mirror_fold_headroom`, `trim_transfer_linearity`, `trim_step_settling` and, in the trim array's own configuration,
+`trim_major_step_sigma`. The others are the specification's locked rows. `signoff/pending`, the list of what is
+not met or not built, holds one row, `iout_mismatch_3sigma_tight`. Its band at ff_hot over the 30 samples of
+that run is 9.821 to 10.156 uA against 9.85 to 10.15 uA. The three attempts to mend it and the record of 100
+samples are in the design note "Tight mismatch band at ff_hot".
 
-In that run the final codes were 128 at tt, 176 at ss_cold and 96 at ff_hot. The model reached 176 and 96 at
-ss_cold and ff_hot, and 129 at tt, where the transistors' bit-0 decision came within 0.01 mV of the threshold.
-The supply current after calibration is 47.7 uA at tt, 40.3 uA at ss_cold and 57.9 uA at ff_hot. With the code
-held, the copy carries 9.912 uA at code 128, 4.948 uA at code 64 and 19.79 uA at code 255 at tt (`trim_transfer`,
-done low, so without the half unit), which is code/128 within -0.18% and +0.23%. The trimmed output's 3-sigma
-band over 30 samples is 9.891 to 10.105 uA at tt, 9.905 to 10.092 uA at ss_cold and 9.876 to 10.129 uA at ff_hot.
-The tight band holds at ff_hot by 0.021 uA, and on the schematic the same seeds miss it (design note "Tight
-mismatch band at ff_hot"). The stretch row on the start-up current is recorded as measured and gates nothing
-(design note "Start-up branch current against the stretch row").
+In that run the final codes were 128 at tt, 180 at ss_cold and 90 at ff_hot, and the model reached the same
+three codes. The supply current after calibration is 47.9 uA at tt, 40.3 uA at ss_cold and 58.5 uA at ff_hot.
+With the code held, the copy carries 9.999 uA at code 128, 4.990 uA at code 64 and 19.97 uA at code 255 at tt
+(`trim_transfer`, done low, so without the half unit), which is code/128 within -0.19% and +0.26%. The major
+trim step, from code 127 to 128 on the trim array alone, has a sigma of 0.370, 0.472 and 0.314 LSB at tt,
+ss_cold and ff_hot over the 30 samples of `signoff run signoff/mb_trim.toml`, and 0.300, 0.382 and 0.254 LSB over
+100 samples (`signoff sim signoff/mb_trim.toml trim_major_step --corner tt,ss_cold,ff_hot --samples 100`), so
+the signoff draw sits high and the row holds with a margin of 0.03 LSB on it. The stretch row on the start-up
+current is recorded as measured and gates nothing (design note "Start-up branch current against the stretch
+row").
 
-Five planted faults were caught in that run: the swapped comparator inputs gave 0.044 uA at tt, the short
+Five planted faults were caught in that run: the swapped comparator inputs gave 0.041 uA at tt, the short
 start-up segments, drawn and in the schematic, gave 305 nA at ff_hot on the transistors and 305 nA in the model
-fitted from the faulty netlists, the start-up without its injector left the core at 5.7e-6 to 1.5e-4 uA on the
+fitted from the faulty netlists, the start-up without its injector left the core at 5.6e-6 to 1.4e-4 uA on the
 2 ms ramp at every corner, and the SAR that keeps its trial bit gave 60 failures in the logic bench (30 at each
 wait). The mirror fault fails LVS of `signoff/mb_mirror.toml`.
 
-`make mismatch` ran 100 samples of `wake_fast` at each corner. The trimmed current had a sigma of 0.036 uA at tt,
-0.034 uA at ss_cold and 0.045 uA at ff_hot (0.056, 0.068 and 0.062 uA with the old sense copy), all 300 samples
-lay between 9.883 and 10.091 uA, the widest 3-sigma band was 9.863 to 10.131 uA at ff_hot, and the codes ranged
-from 86 to 200 (`doc/mismatch.md`). `make crossings` ran each block's shortest bench once at five crossings of the
-specification's ranges: ss at -40 C with low R and C, ff at 85 C and 1.62 V, ff at 85 C with high R and C, ss at
-85 C and 1.62 V, and ff at -40 C and 1.98 V (`doc/crossings.md`). Every row held at every crossing. The closest
-were `trim_step_settling` at 0.195 step (ff, 85 C, 1.62 V), `comparator_decision_time` at 88.3 ns (ss, -40 C, low R
-and C) and the start-up branch current at 85.4 nA (ff, -40 C, 1.98 V), which is higher than the 74.9 nA of the
-specification's ff_hot. The record also prints `supply_current_low`, a row at tt, at every crossing, where it
-reads up to 57.7 uA. `make model-records` gives the clock range and the calibration over temperature from the
-model (`doc/model-records.md`). The datasheet is `doc/datasheet.md`, and its curves and the two figures on drift
-with the code held and on supply ripple come from `make datasheet`.
+`make mismatch` ran 100 samples of `wake_fast` at each corner with the trim array extracted. The trimmed current
+had a sigma of 0.034 uA at tt, 0.034 uA at ss_cold and 0.053 uA at ff_hot, all 300 samples lay between 9.867 and
+10.133 uA, the 3-sigma bands were 9.902 to 10.107 uA at tt, 9.903 to 10.105 uA at ss_cold and 9.844 to 10.161 uA at
+ff_hot, and the codes ranged from 80 to 215 (`doc/mismatch.md`). So the 100-sample record misses the tight band
+at ff_hot as the signoff run's 30 samples do, and holds it at tt and ss_cold.
 
-One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) takes 11.6 s of wall time and 21.5 s of
-CPU time, and `wake_slow` 13.6 s and 25.5 s, measured by rerunning the decks of that signoff run under `time` with
-one ngspice thread (the co-simulated logic adds CPU time beside it). The signoff run of `signoff/maiden_bias.toml`
-took 10.6 minutes on 8 cores and 66 CPU minutes, planted faults included, and each of the three drawn blocks'
-configurations under 20 seconds.
-The whole `.ci/run` on commit 4d2eed9, in a fresh clone with an empty HOME beside the specification's shared folder,
-took 13.8 minutes on 8 cores and 78 CPU minutes (user and system time of the run and every process under it),
-and 13.7 minutes and 76 CPU minutes with nothing beside it (the lock check then reads N/A). Against the budget of
-200 CPU minutes that leaves room, and a machine with 2 cores needs about 40 minutes.
+`make crossings` ran each block's shortest bench once at five crossings of the specification's ranges: ss at
+-40 C with low R and C, ff at 85 C and 1.62 V, ff at 85 C with high R and C, ss at 85 C and 1.62 V, and ff at
+-40 C and 1.98 V, with the trim array extracted (`doc/crossings.md`). Every row held at every crossing. The
+closest were `trim_step_settling` at 0.160 step (ff, 85 C, high R and C), `comparator_kick` at 0.275 mV (the same
+crossing), `comparator_decision_time` at 35.2 ns (ss, -40 C, low R and C) and the start-up branch current at
+85.4 nA (ff, -40 C, 1.98 V), which is higher than the 74.9 nA of the specification's ff_hot. The record also
+prints `supply_current_low`, a row at tt, at every crossing, where it reads up to 58.2 uA. `make model-records`
+gives the clock range and the calibration over temperature from the model (`doc/model-records.md`). The
+datasheet is `doc/datasheet.md`, and its curves and the figures on drift with the code held and on supply ripple
+come from `make datasheet`, rerun on this tree.
+
+One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) with the trim array extracted takes
+20.3 s of CPU time, and `wake_slow` 25.0 s, measured by rerunning the decks that `signoff sim` wrote under `time`
+with one ngspice thread on an otherwise idle machine, co-simulated logic included. The same measure gives 12.5 s
+for `wake_fast` on commit 93ce2a7, before the array was drawn. @CI@
 
 ## Drawn blocks
 
@@ -181,7 +186,7 @@ plots.
 | `make` | Builds the co-simulation library of mb_sar and the views of the drawn blocks under `build/` |
 | `make wake` | The whole circuit waking at tt on the 20 ns ramp, printing its figures (`iout_ua`, `t_ready_us`, `idd_ua`, the code reached and the core start time) |
 | `make test` | The tests of the project's own measures and records |
-| `make mismatch` | 100 mismatch samples of `wake_fast` at each corner, recorded in `doc/mismatch.md` (about 9 minutes on 8 cores) |
+| `make mismatch` | 100 mismatch samples of `wake_fast` at each corner, recorded in `doc/mismatch.md` (about 13 minutes on 8 cores) |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges, recorded in `doc/crossings.md` |
 | `make pictures` | The pictures of the drawn blocks in `doc/layout/` |
 | `make model-records` | The model fitted at the three corners and over temperature, its clock range and the trim transfer over the 256 codes, recorded in `doc/model-records.md` (about 2 minutes on 8 cores) |
@@ -208,7 +213,7 @@ crossing at the latest clock phase.
 
 During the search the output copy's current goes to `rsense` and `iout` carries nothing. When `done` rises, the
 gates of the copy's two cascodes swap between the cascode bias and vdd, so the same copy that the comparator
-judged now drives `iout`, together with the half unit. The output is within 2% of its final value 0.12 to 0.17 us
+judged now drives `iout`, together with the half unit. The output is within 2% of its final value 0.15 to 0.27 us
 after `done` in the signoff run (`t_ready_us` less `t_done_us` of `wake_fast`). A receiver that needs its bias
 during the search must take it from elsewhere.
 
