@@ -26,7 +26,7 @@ temperature of the moment.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/maiden_bias.toml` on 2026-12-25, on commit
-@COMMIT@, which ended `SIGNOFF OPEN` with `iout_mismatch_3sigma_tight` on the pending list, and the drawn blocks'
+52f36ca, the one inside `.ci/run` below,, which ended `SIGNOFF OPEN` with `iout_mismatch_3sigma_tight` on the pending list, and the drawn blocks'
 own configurations each ended `SIGNOFF PASS` on the same tree. mb_core, mb_startup, mb_mirror and mb_trim are
 drawn, and every bench that holds them simulates their extracted layout (capacitance only). The comparator and
 the kit logic cells stay schematic, so a run that holds one of them counts as a schematic run. In the Netlist
@@ -116,7 +116,10 @@ come from `make datasheet`, rerun on this tree.
 One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) with the trim array extracted takes
 20.3 s of CPU time, and `wake_slow` 25.0 s, measured by rerunning the decks that `signoff sim` wrote under `time`
 with one ngspice thread on an otherwise idle machine, co-simulated logic included. The same measure gives 12.5 s
-for `wake_fast` on commit 93ce2a7, before the array was drawn. @CI@
+for `wake_fast` on commit 93ce2a7, before the array was drawn. The whole `.ci/run` on commit 52f36ca, in a fresh clone with an empty HOME beside the specification's shared
+folder, took 14.7 minutes on 8 cores and 83.5 CPU minutes (user and system time of the run and every process
+under it), and 14.3 minutes and 81.5 CPU minutes with nothing beside it (the lock check then reads N/A). Against
+the budget of 200 CPU minutes that leaves room, and a machine with 2 cores needs about 45 minutes.
 
 ## Drawn blocks
 
