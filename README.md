@@ -25,9 +25,9 @@ temperature of the moment.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/maiden_bias.toml` on 2026-12-25, on commit
-52f36ca, the one inside `.ci/run` below,, which ended `SIGNOFF OPEN` with `iout_mismatch_3sigma_tight` on the pending list, and the drawn blocks'
-own configurations each ended `SIGNOFF PASS` on the same tree. mb_core, mb_startup, mb_mirror and mb_trim are
+Every figure below comes from the run of `signoff run signoff/maiden_bias.toml` inside `.ci/run` on commit
+52f36ca (2026-12-25, below), which ended `SIGNOFF OPEN` with `iout_mismatch_3sigma_tight` on the pending list,
+and the drawn blocks' own configurations each ended `SIGNOFF PASS` on the same tree. mb_core, mb_startup, mb_mirror and mb_trim are
 drawn, and every bench that holds them simulates their extracted layout (capacitance only). The comparator and
 the kit logic cells stay schematic, so a run that holds one of them counts as a schematic run. In the Netlist
 column, "extracted" means that every block of the run was extracted, "schematic and extracted" that the drawn
