@@ -69,12 +69,15 @@ samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C
 | Trim transfer, codes 64 and 255 against code/128 (`trim_transfer_linearity`) | -1 to 1% | 0.57% (-0.50 at ss_cold, 0.26 at tt) | ff_hot | schematic and extracted | met |
 | 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.146 step | ff_hot | schematic and extracted | met |
 | Major trim step sigma, code 127 to 128 (`trim_major_step_sigma`, `signoff/mb_trim.toml`) | at most 0.5 LSB | 0.472 LSB (0.370 at tt, 0.314 at ff_hot) | ss_cold | extracted | met |
+| Major trim step without mismatch (`trim_major_step_nominal`, `signoff/mb_trim.toml`) | 0.75 to 1.25 LSB | 0.912 LSB (0.934 at tt, 0.946 at ff_hot) | ss_cold | extracted | met |
 
 The project's own rows, which come from the design reviews and the model, are `iout_mismatch_3sigma`,
 `iout_mismatch_3sigma_tight`, `supply_current_low`, `model_startup_current`, `iout_untrimmed_range`,
 `comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `comparator_decision_time`,
 `mirror_fold_headroom`, `trim_transfer_linearity`, `trim_step_settling` and, in the trim array's own configuration,
-`trim_major_step_sigma`. The others are the specification's locked rows. `signoff/pending`, the list of what is
+`trim_major_step_sigma` and `trim_major_step_nominal`. The nominal row was added after the CI run of 52f36ca and
+was met in `signoff run signoff/mb_trim.toml` on the next commit; a bit-3 slice wired to bit 7's line makes it
+read 15.9 LSB (a patched copy, on the schematic). The others are the specification's locked rows. `signoff/pending`, the list of what is
 not met or not built, holds one row, `iout_mismatch_3sigma_tight`. Its band at ff_hot over the 30 samples of
 that run is 9.821 to 10.156 uA against 9.85 to 10.15 uA. The three attempts to mend it and the record of 100
 samples are in the design note "Tight mismatch band at ff_hot".
