@@ -76,8 +76,8 @@ The project's own rows, which come from the design reviews and the model, are `i
 `comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `comparator_decision_time`,
 `mirror_fold_headroom`, `trim_transfer_linearity`, `trim_step_settling` and, in the trim array's own configuration,
 `trim_major_step_sigma` and `trim_major_step_nominal`. The nominal row was added after the CI run of 52f36ca and
-was met in `signoff run signoff/mb_trim.toml` on the next commit; a bit-3 slice wired to bit 7's line makes it
-read 15.9 LSB (a patched copy, on the schematic). The others are the specification's locked rows. `signoff/pending`, the list of what is
+is met in the CI run of 4514692 below. A bit-3 slice wired to bit 7's line makes it read 15.9 LSB (a patched copy,
+on the schematic). The others are the specification's locked rows. `signoff/pending`, the list of what is
 not met or not built, holds one row, `iout_mismatch_3sigma_tight`. Its band at ff_hot over the 30 samples of
 that run is 9.821 to 10.156 uA against 9.85 to 10.15 uA. The three attempts to mend it and the record of 100
 samples are in the design note "Tight mismatch band at ff_hot".
@@ -121,7 +121,9 @@ One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) with t
 with one ngspice thread on an otherwise idle machine, co-simulated logic included. The same measure gives 12.5 s
 for `wake_fast` on commit 93ce2a7, before the array was drawn. The whole `.ci/run` on commit 52f36ca, in a fresh clone with an empty HOME beside the specification's shared
 folder, took 14.7 minutes on 8 cores and 83.5 CPU minutes (user and system time of the run and every process
-under it), and 14.3 minutes and 81.5 CPU minutes with nothing beside it (the lock check then reads N/A). Against
+under it), and 14.3 minutes and 81.5 CPU minutes with nothing beside it (the lock check then reads N/A). On commit 4514692,
+which adds `trim_major_step_nominal`, it took 14.2 minutes and 80.2 CPU minutes beside the shared folder, with
+the same verdicts. Against
 the budget of 200 CPU minutes that leaves room, and a machine with 2 cores needs about 45 minutes.
 
 ## Drawn blocks
