@@ -4,7 +4,7 @@ BUILD   := build
 SAR_DIR := $(BUILD)/sar
 SAR_SO  := $(SAR_DIR)/mb_sar_cosim.so
 RTL     := rtl/mb_sar.sv rtl/mb_sar_cosim.sv
-DRAWN   := mb_core mb_startup mb_mirror mb_trim
+DRAWN   := mb_core mb_startup mb_mirror mb_trim mb_comparator
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES   ?= $(shell nproc)
 
@@ -53,7 +53,7 @@ mismatch: all
 	python3 tools/records.py mismatch $(BUILD)/mismatch $(BUILD)/mismatch.log --command "$(MISMATCH_RUN)" > $(BUILD)/mismatch.md
 	mv $(BUILD)/mismatch.md doc/mismatch.md
 
-CROSSING_BENCHES := core_block startup_block core_ramp core_loop mirror_fold mirror_steer comparator_kick \
+CROSSING_BENCHES := core_block startup_block core_ramp core_loop mirror_fold mirror_steer comparator_kick supply_step \
 	comparator_decision trim_step trim_transfer wake_fast
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_low_vdd,ff_cold_high_vdd
 CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
@@ -70,10 +70,12 @@ MODEL_CORNERS := signoff sim signoff/maiden_bias.toml model_startup --corner tt,
 MODEL_TEMPERATURE := signoff sim signoff/maiden_bias.toml model_startup --corner tt --at temp=-40,0,27,85 -j 4 --out $(MODEL_DIR)/temperature
 # The trim transfer runs on the tt fit of the corner runs
 MODEL_TT_FIT := $(MODEL_DIR)/corners/spec/model_startup/tt
+# model_startup is a tt row, and signoff sim exits 1 where it reads missed at another corner or temperature, as
+# at ff_hot. So the runs go on past that exit, and model_records.py fails on any run that wrote no fit.
 model-records: all
 	mkdir -p $(MODEL_DIR)
-	$(MODEL_CORNERS) > $(MODEL_DIR)/corners.log 2>&1
-	$(MODEL_TEMPERATURE) > $(MODEL_DIR)/temperature.log 2>&1
+	$(MODEL_CORNERS) > $(MODEL_DIR)/corners.log 2>&1 || true
+	$(MODEL_TEMPERATURE) > $(MODEL_DIR)/temperature.log 2>&1 || true
 	python3 model/model_records.py --corners $(MODEL_DIR)/corners --temperature $(MODEL_DIR)/temperature \
 		--corners-command "$(MODEL_CORNERS)" --temperature-command "$(MODEL_TEMPERATURE)" > $(MODEL_DIR)/records.md
 	mv $(MODEL_DIR)/records.md doc/model-records.md

@@ -37,8 +37,8 @@ xdrive_b7 code7_q vss vss vdd vdd codeb7 sky130_fd_sc_hd__inv_1
 xdrive_7 codeb7 vss vss vdd vdd code7 sky130_fd_sc_hd__inv_1
 
 * Wire estimates between blocks
-* The generator, start-up and mirrors are drawn, so their own wiring comes from extraction. What stays here
-* is the wiring between blocks and to the pads.
+* Every analog block is drawn, so its own wiring comes from extraction. What stays here is the wiring between
+* blocks and to the pads.
 cwire_itrim itrim vss 300f
 cwire_rsense rsense vss 250f
 cwire_iout iout vss 150f
@@ -47,6 +47,7 @@ cwire_vbp vbp vss 100f
 cwire_vcp vcp vss 100f
 cwire_clk_latch clk_latch vss 10f
 cwire_cmp_en cmp_en vss 20f
+cwire_cmp cmp vss 20f
 .ends maiden_bias_analog
 
 .subckt maiden_bias vdd vss clk wake vref rsense iout done code0 code1 code2 code3 code4 code5 code6 code7

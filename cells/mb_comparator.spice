@@ -1,12 +1,6 @@
 * mb_comparator: preamplifier, level-shifting followers, PMOS StrongARM latch and NOR set-reset latch
 .subckt mb_comparator vdd vss vbp vcp inp inn clk en cmp
 
-* wire estimates
-cwire_inp inp vss 50f
-cwire_inn inn vss 50f
-cwire_clk clk vss 20f
-cwire_cmp cmp vss 20f
-
 * enable inverter
 xm_enb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ L=0.3, a 0.15 pfet leaks 40 nA at ff_hot
 xm_enb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static only
@@ -24,12 +18,20 @@ xm_inp_a dm inp cs cs sky130_fd_pr__pfet_01v8_lvt w=15 l=1.75 m=4 mult=4 ad=4.35
 xm_inn_a dp inn cs cs sky130_fd_pr__pfet_01v8_lvt w=15 l=1.75 m=4 mult=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 105 um2 for offset
 
 * preamp cascodes
-* Gates on vss hold the input drains about 0.3 V below cs, so the latch kick on pam and pap does not reach
-* the input gates through the large drain overlap of the pair. A narrow, long lvt device in the pair's well
-* tracks the pair's own Vsg over corners, which keeps both the pair and the cascode in saturation from
-* ss_cold (cs near 1.3 V) to ff_hot (cs near 0.85 V).
-xm_cas_m pam vss dm cs sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5, Vsg 0.3 V above the pair
-xm_cas_p pap vss dp cs sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.5, Vsg 0.3 V above the pair
+* Gates on vss hold the input drains below cs, so the latch kick on pam and pap does not reach the input gates
+* through the large drain overlap of the pair. An lvt device in the pair's well tracks the pair's own Vsg over
+* corners. At W/L 0.5 it left the pair only 75 to 90 mV at ff_hot, in triode, where a cascode's threshold
+* mismatch moved the offset by a third of itself. At W/L 2 the pair keeps 0.27 to 0.39 V and the cascode 0.15 to
+* 0.58 V over the corners.
+xm_cas_m pam vss dm cs sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 2, pair out of triode at ff_hot
+xm_cas_p pap vss dp cs sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 2, pair out of triode at ff_hot
+
+* tail node capacitors
+* The latch kicks pam and pap together at each falling clock edge, and the kick reaches cs through the cascodes
+* and the pair's drain junctions, then the sense input through the pair's gates. The sense input sees 60 kOhm
+* where vref sees 50 Ohm, so the kick stays on it alone. About 3.2 pF of nfet gate from cs to vss holds cs still.
+xm_csc_a vss cs vss vss sky130_fd_pr__nfet_01v8 w=19 l=5 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 95 um2, inverted at every corner (cs 0.85 to 1.3 V)
+xm_csc_b vss cs vss vss sky130_fd_pr__nfet_01v8 w=19 l=5 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 95 um2, mirrored beside the other follower
 
 * preamp load
 * Poly resistors of 200 kOhm (4 x 50 um at 0.35 um width) give a gain of 4 to 5.5. A larger load puts the

@@ -61,8 +61,10 @@ figure.
        ss_cold is 9 to 13 us, so the core is live only after the first decision and a core 15% low turns a
        code of 200 into 224.
      - Blocks the trimmed-current rows at ss_cold
-     - A pull-up of up to 80 nA at ff_hot (about 200 um of stack) and a settle wait of ten cycles, so the first
-       decision comes at least 12.5 us after the crossing.
+     - A MIM capacitor of about 100 fF from ``vdd`` to ``st`` fires the injector during a fast or medium ramp,
+       so the core is within its band 3.4 to 3.8 us after the crossing. The stack (31 segments of 20 um) only
+       has to start the core on slow ramps, and the settle wait is five cycles, so the first decision comes
+       7.5 us after the crossing.
      - ``iout_trimmed`` and ``ready_fast_ramp`` at ss_cold, ``startup_current`` at ff_hot. ``wake_fast``
        prints the core start time.
    * - ``wake_fast`` and ``wake_slow`` at ss_cold. The ramp ends exactly at 1.62 V, so a measured crossing may
@@ -73,8 +75,8 @@ figure.
    * - The stretch start-up row was said to cost three times the stack length and nine times the delay. From
        60 nA it costs twice and four times.
      - Cosmetic
-     - Text corrected. The stretch row is recorded as measured.
-     - None needed.
+     - Text corrected. With the kick capacitor the stack can be long, and the stretch row is met.
+     - ``startup_current_stretch`` at ff_hot.
    * - Sense-path settling. The mirror's diode and two 530 um2 copies carry about 8.7 pF, and the 60 kOhm
        sense resistor needs a pad and lead of about 3 pF. A 64-step trial then leaves far more than a quarter
        step unsettled after one 500 ns high phase. With a 7.03 uA core (correct code 182), trial 192 reads as
@@ -203,3 +205,19 @@ figure.
        which feed bits 0 to 2 (2, 4 and 8 of them), the half-unit cell (one) and a dump (one), so the half unit
        is exactly half a unit and needs no slot of its own.
      - LVS of ``signoff/mb_trim.toml``, ``trim_major_step_sigma`` and ``trim_transfer_linearity``.
+   * - The start-up capacitor lifts ``st`` to about 0.8 of a fast supply edge at once. The model's start-up
+       charged ``st`` from 0 V after a stack delay, and its fit stopped because the start node fired before its
+       own charge could take it there, so ``model_startup`` gave no figure.
+     - Blocks a binding row
+     - The model moves ``st`` by C_KICK / (C_KICK + C_START) of every supply step and pulls it toward the supply
+       through the stack's lag, TAU_STACK. The lag and the injector threshold come from a 1 ms ramp with the
+       core dead, the kick's share from the 20 ns ramp, and C_KICK from a copy of the capacitor.
+     - ``model_startup`` and ``model_startup_current`` with the new start-up, and the fit's tests in
+       ``tests/test_model_fit.py``.
+   * - The plan's areas were estimates: 450 um2 of stack for 28 segments (its floorplan gives about 583 um2 before
+       the 49 um2 capacitor), and 2,900 um2 for the comparator.
+     - Cosmetic
+     - The datasheet's area table takes every analog block's area from its own signoff configuration and the
+       logic's from the flow.
+     - ``mb_startup.area_um2`` (660 um2 with 31 segments and the capacitor) and ``mb_comparator.area_um2``
+       (3774 um2), from ``signoff/mb_startup.toml`` and ``signoff/mb_comparator.toml``.

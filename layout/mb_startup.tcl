@@ -1,7 +1,7 @@
-# mb_startup layout: start-up pull-up stack, discharge and injector
+# mb_startup layout: start-up pull-up stack with its kick capacitor, discharge and injector
 
 set segment_length 20
-set segments 11
+set segments 31
 
 # Rows 0.42 um wide, 0.30 um apart, so the li and metal1 on the contacts keep their spacing
 set row_pitch 0.72
@@ -18,6 +18,21 @@ proc rect {layer x0 y0 x1 y1} {
 proc pin {name layer x0 y0 x1 y1} {
     box values [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     label $name c $layer
+}
+
+# Stacked vias from metal a to metal b (1 to 4) centred on x, y, with square pads on every metal between
+proc via_stack {x y a b} {
+    set pad {0 0.4 0.45 0.5 0.5}
+    set cut {0 via1 via2 via3}
+    set size {0 0.26 0.28 0.32}
+    for {set m $a} {$m <= $b} {incr m} {
+        set h [expr {[lindex $pad $m] / 2.0}]
+        rect m$m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    for {set m $a} {$m < $b} {incr m} {
+        set h [expr {[lindex $size $m] / 2.0}]
+        rect [lindex $cut $m] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
 }
 
 proc place {device x y} {
@@ -52,6 +67,15 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] \
     {w 2 l 1 nf 1 guard 0 topc 1 botc 0}]
 
+
+# Kick capacitor, mirrored so that its bottom plate contact strip is on the left, away from st
+load ${cell}_kick
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7 l 7}]
+box values -5um -5um 5um 5um
+select area
+sideways
+
 load ${cell}_draft
 box values 0 0 0 0
 
@@ -70,14 +94,22 @@ set my [expr {$top - 0.9}]
 set iy [expr {$my - 3.1}]
 set px0 [expr {$nx0 - 0.69}]
 set px1 [expr {$mx + 1.715}]
-set py0 [expr {$ny0 - 0.69}]
+# The substrate ring reaches below the injector however short the stack
+set py0 [expr {min($ny0 - 0.69, $iy - 2.0)}]
 set py1 [expr {$ny1 + 0.69}]
+
+# Capacitor centre. The mirrored cell has its 7 um capm from -2.77 to 4.23 about the centre. The metal3 of the
+# st landing at sx is not the bottom plate, so it must stay 1.34 um from capm (capm.11), and the vdd via2 on
+# the well ring 0.1 um (capm.8).
+set sx [expr {$mx - 1.23}]
+set cx [expr {$sx - 0.25 - 1.34 - 4.23}]
+set cy [expr {$ny1 - 0.38 - 3.5}]
 
 # Substrate ring first, since it fills its inside with p-well
 ring p $px0 $py0 $px1 $py1 {viagb 100}
 
 # Well ring and n-well on vdd
-ring n $nx0 $ny0 $nx1 $ny1 {viagl 100}
+ring n $nx0 $ny0 $nx1 $ny1 {viagl 100 viagt 90}
 
 # Pull-up stack, one row per segment
 for {set row 0} {$row < $segments} {incr row} {
@@ -119,6 +151,19 @@ rect m1 [expr {$mx - 1.26}] [expr {$iy + 1.16}] [expr {$mx - 0.48}] [expr {$iy +
 # Sources to the substrate ring
 rect li [expr {$mx + 1.06}] [expr {$my - 0.085}] $px1 [expr {$my + 0.085}]
 rect li [expr {$mx + 0.56}] [expr {$iy - 0.085}] $px1 [expr {$iy + 0.085}]
+
+# Kick capacitor over the top of the stack, its plates on metal3 and metal4 clear of the stack wiring
+place ${cell}_kick $cx $cy
+
+# Bottom plate up over the top of the well ring, down to its metal1 (vdd)
+rect m3 [expr {$cx - 4.43}] [expr {$cy + 3.5}] [expr {$cx + 2.0}] [expr {$ny1 + 0.3}]
+foreach x {-3.6 -1.6 0.4} {
+    via_stack [expr {$cx + $x}] $ny1 1 3
+}
+
+# Top plate out to the right, onto st beyond the capacitor's metal3
+rect m4 [expr {$cx + 3.9}] [expr {$top - 0.3}] [expr {$sx + 0.2}] [expr {$top + 0.3}]
+via_stack $sx $top 1 4
 
 # Labels
 pin vdd metal1 [expr {$nx0 - 0.085}] -0.2 [expr {$nx0 + 0.085}] 0.2

@@ -9,12 +9,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 from figures import (BadWaveform, CORE_BAND, FINAL_WINDOW, average, column, core_start,  # noqa: E402
                      first_rise, first_within, interpolate)
 
-# Start-up run: dead core until 20 us, live from then; the pull-up is read at the corner supply over 35 to 40 us
-# and 0.2 V below it over 50 to 55 us. The injector fires the core once it sinks INJECT_CURRENT.
+# Start-up run. The slow part's supply ramps over SLOW_RAMP with the core dead, and the injector fires it once it
+# sinks INJECT_CURRENT. The fast part's supply ramps in FAST_RAMP, and st is read KICK_AFTER later; its core is
+# live from 20 us, and the pull-up is read at the corner supply over PULLUP_HIGH and 0.2 V below it over
+# PULLUP_LOW. The kick capacitor's copy sees 1 V/us over KICK_WINDOW.
 INJECT_CURRENT = 1e-6
-PULLUP_HIGH = (35e-6, 40e-6)
-PULLUP_LOW = (50e-6, 55e-6)
+SLOW_RAMP = 1e-3
+FAST_RAMP = 20e-9
+KICK_AFTER = 50e-9
+PULLUP_HIGH = (150e-6, 200e-6)
+PULLUP_LOW = (300e-6, 350e-6)
 PULLUP_STEP = 0.2
+KICK_WINDOW = (10.2e-6, 10.8e-6)
+KICK_SLOPE = 1e6
 # Core run: the final current over the last 5 us
 CORE_WINDOW = 5e-6
 # Trim run: code 128 over 5 to 10 us, done high over 15 to 20 us
@@ -39,13 +46,12 @@ SENSE_CAPACITOR = 3e-12
 
 
 def fit_startup(columns, vdd):
-    """Pull-up current and its supply law, start node capacitance, stack delay and injector threshold."""
+    """Pull-up current and its supply law, the kick capacitor and the start node's own capacitance, the stack's
+    time constant and the injector threshold."""
     time = column(columns, "time")
-    supply = column(columns, "v(vdd)")
-    start = column(columns, "v(xstart.st)")
-    inject = [-value for value in column(columns, "i(vvbp)")]
-    pullup = column(columns, "i(vst)")
 
+    # Live pull-up and its square law
+    pullup = column(columns, "i(vst)")
     high = average(time, pullup, *PULLUP_HIGH)
     low = average(time, pullup, *PULLUP_LOW)
     if not 0 < low < high:
@@ -53,24 +59,25 @@ def fit_startup(columns, vdd):
     ratio = math.sqrt(high / low)
     v_pullup = (ratio * (vdd - PULLUP_STEP) - vdd) / (ratio - 1)
 
-    fired = first_rise(time, inject, INJECT_CURRENT, 0.0)
-    if fired is None or fired > PULLUP_HIGH[0]:
-        raise BadWaveform("the injector never sank its firing current while the core was dead")
+    # Kick: the copy's capacitance, and st's share of the fast supply edge
+    c_kick = average(time, column(columns, "i(vkick)"), *KICK_WINDOW) / KICK_SLOPE
+    kick = interpolate(time, column(columns, "v(xfast.st)"), FAST_RAMP + KICK_AFTER) / vdd
+    if c_kick <= 0 or not 0 < kick < 1:
+        raise BadWaveform(f"no kick on the start node (capacitor {c_kick:.4g} F, share {kick:.4g} of the edge)")
+
+    # Injector threshold, and the stack's lag behind the slow ramp where it fires
+    supply = column(columns, "v(vdd_slow)")
+    start = column(columns, "v(xslow.st)")
+    fired = first_rise(time, column(columns, "i(vvbp_slow)"), INJECT_CURRENT, 0.0)
+    if fired is None or fired >= SLOW_RAMP:
+        raise BadWaveform("the injector never sank its firing current on the slow ramp")
     v_inject = interpolate(time, start, fired)
-
-    # The start node's own capacitance, from its slope through the upper half of the threshold
-    half = max(t for t, v in zip(time, start) if t < fired and v < v_inject / 2)
-    slope = (v_inject - interpolate(time, start, half)) / (fired - half)
-    c_start = high / slope
-
-    powered = first_rise(time, supply, v_pullup, 0.0)
-    if powered is None:
-        raise BadWaveform("the supply never reached the pull-up's threshold")
-    t_stack = fired - powered - c_start * v_inject / high
-    if t_stack < 0:
-        raise BadWaveform(f"the start node fired {-t_stack:.4g} s before its own charge could take it there")
-    return {"I_PULLUP": high, "VDD_FIT": vdd, "V_PULLUP": v_pullup, "T_STACK": t_stack, "C_START": c_start,
-            "V_INJECT": v_inject}
+    lag = interpolate(time, supply, fired) - v_inject
+    if lag <= 0:
+        raise BadWaveform(f"the start node led the supply by {-lag:.4g} V when the injector fired")
+    tau_stack = lag / ((1 - kick) * vdd / SLOW_RAMP)
+    return {"I_PULLUP": high, "VDD_FIT": vdd, "V_PULLUP": v_pullup, "C_KICK": c_kick,
+            "C_START": c_kick * (1 - kick) / kick, "TAU_STACK": tau_stack, "V_INJECT": v_inject}
 
 
 def fit_core(columns, v_inject):

@@ -11,17 +11,18 @@ module maiden_bias_model #(
     // bench runs on them.
 
     // Start-up
-    parameter real I_PULLUP        = 4.861e-8,   // A, pull-up current at VDD_FIT once the core is live
+    parameter real I_PULLUP        = 1.715e-8,   // A, pull-up current at VDD_FIT once the core is live
     parameter real VDD_FIT         = 1.8,        // V
-    parameter real V_PULLUP        = 0.9061,     // V, supply at which the pull-up stack starts to conduct
-    parameter real T_STACK         = 3.059e-6,   // s, the stack charging its own channel before st moves
-    parameter real C_START         = 2.802e-14,  // F, start node
-    parameter real V_INJECT        = 0.6131,     // V, start node level at which the injector fires the core
+    parameter real V_PULLUP        = 0.9054,     // V, threshold of the live pull-up's square law
+    parameter real C_KICK          = 1.022e-13,  // F, kick capacitor from vdd to the start node
+    parameter real C_START         = 2.687e-14,  // F, the start node's own capacitance to vss
+    parameter real TAU_STACK       = 1.769e-4,   // s, lag of the start node behind the supply through the stack
+    parameter real V_INJECT        = 0.619,      // V, start node level at which the injector fires the core
 
     // Core
-    parameter real I_CORE          = 1.0009e-5,  // A
-    parameter real T_CORE_DELAY    = 1.096e-6,   // s, from the injector firing to the core's rise
-    parameter real TAU_CORE        = 3.729e-7,   // s
+    parameter real I_CORE          = 1.001e-5,   // A
+    parameter real T_CORE_DELAY    = 7.25e-7,    // s, from the injector firing to the core's rise
+    parameter real TAU_CORE        = 3.727e-7,   // s
 
     // Trim array and mirror
     parameter real TRIM_GAIN       = 0.2503,     // trim current at code 128 over the core current
@@ -30,16 +31,16 @@ module maiden_bias_model #(
     parameter real I_MIRROR_FIT    = 2.5e-6,     // A, trim current of a calibrated output
     parameter real MIRROR_EXPONENT = 1.0025,     // power law of the copy's current about I_MIRROR_FIT, 1 for a ratio
     parameter real TAU_MIRROR      = 7.473e-8,   // s
-    parameter real C_SENSE_CHIP    = 2.563e-13,  // F, mirror, comparator input and wiring on rsense
+    parameter real C_SENSE_CHIP    = 2.382e-13,  // F, mirror, comparator input and wiring on rsense
 
     // Comparator
-    parameter real OFFSET          = 3.125e-5,   // V, sense minus vref at which the decision turns high
+    parameter real OFFSET          = -3.125e-5,  // V, sense minus vref at which the decision turns high
 
     // Environment and steps
     parameter real R_SENSE         = 60e3,       // Ohm, precision resistor on rsense
     parameter real C_SENSE         = 3e-12,      // F, pad, lead and resistor on rsense
     parameter real STEP_NS         = 5.0,
-    parameter int unsigned WAIT_CYCLES = 10
+    parameter int unsigned WAIT_CYCLES = 5
 ) (
     input  real        vdd,
     input  logic       clk,
@@ -61,8 +62,8 @@ module maiden_bias_model #(
   logic cmp_en;
   logic live = 1'b0;
   real  t_fire = 0.0;
-  real  stack_time = 0.0;
   real  v_start = 0.0;
+  real  vdd_last = 0.0;
   real  i_pullup = 0.0;
   real  i_core = 0.0;
   real  i_trim = 0.0;
@@ -86,21 +87,23 @@ module maiden_bias_model #(
     // Pull-up stack, a long-channel PMOS in saturation
     i_pullup = vdd > V_PULLUP ? I_PULLUP * ((vdd - V_PULLUP) / (VDD_FIT - V_PULLUP)) ** 2 : 0.0;
 
-    // Start-up: the stack charges its channel, then the start node until the injector fires. Below the
-    // stack's threshold the model takes the core as dead.
-    if (vdd < V_PULLUP) begin
-      live       = 1'b0;
-      stack_time = 0.0;
-      v_start    = 0.0;
-    end else if (!live) begin
-      if (stack_time < T_STACK) stack_time = stack_time + dt;
-      else v_start = v_start + i_pullup * dt / C_START;
+    // Start-up: the kick capacitor lifts the start node by its share of every supply edge, and the stack pulls it
+    // toward the supply with its own lag. The discharge holds it at vss once the core is live, and its drain
+    // junction keeps it from going much below. Below the injector's threshold no core can run.
+    if (vdd < V_INJECT) live = 1'b0;
+    if (live) begin
+      v_start = 0.0;
+    end else begin
+      v_start = v_start + C_KICK / (C_KICK + C_START) * (vdd - vdd_last)
+                + (vdd - v_start) * (1.0 - $exp(-dt / TAU_STACK));
+      if (v_start < 0.0) v_start = 0.0;
       if (v_start >= V_INJECT) begin
         live    = 1'b1;
         t_fire  = now;
         v_start = 0.0;
       end
     end
+    vdd_last = vdd;
 
     // Core: a first-order rise once the injector has fired
     if (live && now > t_fire + T_CORE_DELAY)

@@ -68,7 +68,7 @@ def fit_blocks(folder, vdd):
     simulate(folder, "startup", "Start-up block for the model fit", flatten(decks / "startup.spice"))
     parameters.update(fit.fit_startup(read_waveforms(folder / "startup.txt"), vdd))
 
-    stand_in = {"i_pullup": parameters["I_PULLUP"], "c_start": parameters["C_START"]}
+    stand_in = {"c_kick": parameters["C_KICK"], "c_start": parameters["C_START"]}
     simulate(folder, "core", "Core block for the model fit", flatten(decks / "core.spice"), stand_in)
     parameters.update(fit.fit_core(read_waveforms(folder / "core.txt"), parameters["V_INJECT"]))
 
@@ -108,8 +108,9 @@ def main():
         "model_t_done_us": model["t_done_us"],
         "fit_i_pullup_na": parameters["I_PULLUP"] * 1e9,
         "fit_v_pullup_v": parameters["V_PULLUP"],
-        "fit_t_stack_us": parameters["T_STACK"] * 1e6,
+        "fit_c_kick_ff": parameters["C_KICK"] * 1e15,
         "fit_c_start_ff": parameters["C_START"] * 1e15,
+        "fit_tau_stack_us": parameters["TAU_STACK"] * 1e6,
         "fit_v_inject_v": parameters["V_INJECT"],
         "fit_i_core_ua": parameters["I_CORE"] * 1e6,
         "fit_t_core_delay_us": parameters["T_CORE_DELAY"] * 1e6,

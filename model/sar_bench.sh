@@ -5,7 +5,7 @@ set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 rtl=$(realpath "${1:-$root/rtl/mb_sar.sv}")
-waits=(10 0)
+waits=(5 0)
 
 if [[ -n "${SIGNOFF_DIR:-}" ]]; then
   run_dir=$SIGNOFF_DIR

@@ -6,7 +6,7 @@ module sar_bench;
 
   parameter real VDD      = 1.8;
   parameter real RAMP_NS  = 20.0;
-  parameter int unsigned WAIT_CYCLES = 10;
+  parameter int unsigned WAIT_CYCLES = 5;
   parameter int unsigned CYCLE_LIMIT = 2000;
 
   localparam real PERIOD_NS   = 1000.0;
@@ -181,12 +181,14 @@ module sar_bench;
   endtask
 
   // Time from the supply ramp until the model's core is within 0.01% of its final current, from the model's
-  // start-up equations
+  // start-up equations. The kick fires the injector during the ramp if its share of the edge reaches V_INJECT;
+  // otherwise the stack's lag takes the start node the rest of the way.
   function automatic real core_ready_ns();
-    real current;
-    current = dut.I_PULLUP * ((VDD - dut.V_PULLUP) / (dut.VDD_FIT - dut.V_PULLUP)) ** 2;
-    return RAMP_NS + 1e9 * (dut.T_STACK + dut.C_START * dut.V_INJECT / current + dut.T_CORE_DELAY
-                            + dut.TAU_CORE * $ln(1e4));
+    real kick, fire_ns;
+    kick = dut.C_KICK / (dut.C_KICK + dut.C_START) * VDD;
+    if (kick >= dut.V_INJECT) fire_ns = RAMP_NS * dut.V_INJECT / kick;
+    else fire_ns = RAMP_NS + 1e9 * dut.TAU_STACK * $ln((VDD - kick) / (VDD - dut.V_INJECT));
+    return fire_ns + 1e9 * (dut.T_CORE_DELAY + dut.TAU_CORE * $ln(1e4));
   endfunction
 
   // The first decision comes half a period before the end of the first trial, whose wait doubles as the

@@ -8,7 +8,7 @@ module trim_transfer_tb;
 
   parameter real VDD      = 1.8;
   parameter real RAMP_NS  = 20.0;
-  parameter int unsigned WAIT_CYCLES = 10;
+  parameter int unsigned WAIT_CYCLES = 5;
   parameter int unsigned CYCLE_LIMIT = 256 * 40;
 
   localparam real PERIOD_NS   = 1000.0;

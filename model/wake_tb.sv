@@ -9,7 +9,7 @@ module wake_tb;
   parameter real RAMP_NS  = 20.0;
   parameter real AFTER_US = 34.0;
   parameter real PERIOD_NS = 1000.0;
-  parameter int unsigned WAIT_CYCLES = 10;
+  parameter int unsigned WAIT_CYCLES = 5;
 
   localparam real CROSSING_NS = RAMP_NS * 1.62 / VDD;
   // The clock's rising edge comes 5 ns before the crossing, the latest phase for the wake synchroniser

@@ -8,7 +8,7 @@
 `timescale 1ns / 1ps
 
 module mb_sar #(
-    parameter int unsigned WAIT_CYCLES = 10,
+    parameter int unsigned WAIT_CYCLES = 5,
     parameter logic [7:0]  LONG_TRIALS = 8'b0111_1110
 ) (
     input  logic       clk,

@@ -254,6 +254,14 @@ def test_kick_leaves_out_unsettled_and_unreset_decisions(tmp_path):
     assert figures.kick_figures(figures.read_waveforms(path))["kick_mv"] == pytest.approx(0.1, rel=0.02)
 
 
+def test_kick_with_no_steady_decision_fails(tmp_path):
+    # An input that drifts by 0.3 mV in the 300 ns before every decision leaves none to judge
+    rows = [[t, vdd, vd + 1e-3 * t / 1e-6, *rest] for t, vdd, vd, *rest in kick_rows()]
+    path = write(tmp_path / "kick.txt", KICK_NAMES, rows)
+    with pytest.raises(figures.BadWaveform, match="no kick was measured"):
+        figures.kick_figures(figures.read_waveforms(path))
+
+
 def test_decision_lost_in_the_reset_phase_counts(tmp_path):
     assert kick(tmp_path, glitch=(3.0e-6, 3.1e-6))["hold_errors"] == 1
 
@@ -531,3 +539,55 @@ def test_time_that_runs_backwards_fails(tmp_path):
     path = write(tmp_path / "ramp.txt", ["time", "i(vit)", "i(vst)"], [[0, 1, 1], [2e-6, 2, 2], [1e-6, 3, 3]])
     with pytest.raises(figures.BadWaveform, match="rising time"):
         figures.read_waveforms(path)
+
+
+SUPPLY_NAMES = ["time", "vlogic_v", "step_up_s", "step_down_s", "v(done)", "i(vout)"]
+
+
+def supply_rows(taus, done_at=23e-6, kicks=(0.4, -0.3), levels=(10.04e-6, 10.02e-6), end=46e-6, step=10e-9):
+    # Each step kicks the output by a fraction of its level, which then decays with its own time constant
+    rows = []
+    for index in range(int(round(end / step)) + 1):
+        t = index * step
+        output = 10e-6
+        for at, tau, kick, level in zip((30e-6, 38e-6), taus, kicks, levels):
+            if t >= at:
+                output = level * (1 + kick * math.exp(-(t - at) / tau))
+        rows.append([t, 1.62, 30e-6, 38e-6, 1.62 if t >= done_at else 0.0, output])
+    return rows
+
+
+def supply_step(tmp_path, taus, **options):
+    path = write(tmp_path / "supply_step.txt", SUPPLY_NAMES, supply_rows(taus, **options))
+    return figures.supply_step_figures(figures.read_waveforms(path))
+
+
+def test_supply_step_recovery_of_a_known_time_constant(tmp_path):
+    # A kick of 40% decays into the 2% band after tau ln(20)
+    result = supply_step(tmp_path, (0.2e-6, 0.1e-6))
+    assert result["recovery_up_us"] == pytest.approx(0.2 * math.log(20), abs=0.011)
+    assert result["recovery_down_us"] == pytest.approx(0.1 * math.log(15), abs=0.011)
+    assert result["iout_up_ua"] == pytest.approx(10.04, rel=1e-4)
+    assert result["iout_down_ua"] == pytest.approx(10.02, rel=1e-4)
+
+
+@pytest.mark.parametrize("taus, worst", [((0.5e-6, 0.1e-6), 0.5 * math.log(20)), ((0.1e-6, 0.5e-6), 0.5 * math.log(15))])
+def test_supply_step_takes_the_slower_step_in_either_order(tmp_path, taus, worst):
+    assert supply_step(tmp_path, taus)["recovery_us"] == pytest.approx(worst, abs=0.011)
+
+
+def test_supply_step_before_the_calibration_ends_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="calibration"):
+        supply_step(tmp_path, (0.2e-6, 0.2e-6), done_at=31e-6)
+
+
+def test_supply_step_to_a_dead_output_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no current"):
+        supply_step(tmp_path, (0.2e-6, 0.2e-6), levels=(10e-6, 0.0))
+
+
+def test_supply_step_without_its_step_times_fails(tmp_path):
+    names = [name for name in SUPPLY_NAMES if name != "step_down_s"]
+    rows = [row[:3] + row[4:] for row in supply_rows((0.2e-6, 0.2e-6))]
+    with pytest.raises(figures.BadWaveform, match="step_down_s"):
+        figures.supply_step_figures(figures.read_waveforms(write(tmp_path / "supply_step.txt", names, rows)))

@@ -19,26 +19,32 @@ def grid(end, step):
     return [index * step for index in range(int(round(end / step)) + 1)]
 
 
-# Start-up run: 20 ns ramp to 1.8 V; the stack's channel charges for 3 us after the supply passes V_PULLUP,
-# then st rises at I/C; the injector sinks 1 uA at 0.6 V and ten times more every 80 mV.
-STARTUP = {"I_PULLUP": 50e-9, "V_PULLUP": 0.9, "T_STACK": 3e-6, "C_START": 25e-15, "V_INJECT": 0.6}
+# Start-up run. The slow part ramps to 1.8 V over 1 ms and st lags it by (1 - kick) slope tau; the injector sinks
+# 1 uA at 0.6 V and ten times more every 80 mV. The fast part ramps in 20 ns and st takes the kick's share of it.
+# The kick copy carries C x 1 V/us from 10 to 11 us.
+STARTUP_TIME = sorted({*(index * 5e-9 for index in range(200)), *(index * 50e-9 for index in range(8000)),
+                       *(index * 1e-6 for index in range(400, 1001))})
 
 
-def startup_columns(pullup=50e-9, v_pullup=0.9, t_stack=3e-6, c_start=25e-15, low_ratio=None):
+def startup_columns(pullup=50e-9, v_pullup=0.9, c_kick=100e-15, c_start=25e-15, tau=150e-6, low_ratio=None):
     vdd = 1.8
-    time = grid(55e-6, 5e-9)
-    supply, start, inject, current = [], [], [], []
-    powered = 20e-9 * v_pullup / vdd
+    kick = c_kick / (c_kick + c_start)
+    lag = (1 - kick) * vdd / 1e-3 * tau
     low = pullup * ((vdd - 0.2 - v_pullup) / (vdd - v_pullup)) ** 2 if low_ratio is None else pullup * low_ratio
-    for t in time:
-        level = min(vdd, vdd * t / 20e-9) if t < 40e-6 else vdd - 0.2 * min(1, (t - 40e-6) / 5e-6)
-        supply.append(level)
-        node = max(0.0, (t - powered - t_stack) * pullup / c_start) if t < 20e-6 else 0.0
-        node = min(node, 1.5)
-        start.append(node)
-        inject.append(-1e-6 * 10 ** ((node - 0.6) / 0.08))
-        current.append(low if t > 45e-6 else pullup)
-    return {"time": time, "v(vdd)": supply, "v(xstart.st)": start, "i(vvbp)": inject, "i(vst)": current}
+    columns = {name: [] for name in ("v(vdd_slow)", "v(xslow.st)", "i(vvbp_slow)", "v(vdd_fast)", "v(xfast.st)",
+                                     "i(vst)", "i(vkick)")}
+    for t in STARTUP_TIME:
+        slow = vdd * t / 1e-3
+        node = max(0.0, slow - lag)
+        fast = min(vdd, vdd * t / 20e-9) if t < 200e-6 else vdd - 0.2 * min(1, (t - 200e-6) / 5e-6)
+        columns["v(vdd_slow)"].append(slow)
+        columns["v(xslow.st)"].append(node)
+        columns["i(vvbp_slow)"].append(1e-6 * 10 ** ((node - 0.6) / 0.08))
+        columns["v(vdd_fast)"].append(fast)
+        columns["v(xfast.st)"].append(kick * fast if t < 20e-6 else 0.0)
+        columns["i(vst)"].append(low if t > 205e-6 else pullup)
+        columns["i(vkick)"].append(c_kick * 1e6 if 10e-6 < t < 11e-6 else 0.0)
+    return {"time": STARTUP_TIME, **columns}
 
 
 def test_startup_fit_known_answer():
@@ -46,15 +52,17 @@ def test_startup_fit_known_answer():
     assert values["I_PULLUP"] == pytest.approx(50e-9, rel=1e-3)
     assert values["V_PULLUP"] == pytest.approx(0.9, abs=2e-3)
     assert values["V_INJECT"] == pytest.approx(0.6, abs=2e-3)
+    assert values["C_KICK"] == pytest.approx(100e-15, rel=0.02)
     assert values["C_START"] == pytest.approx(25e-15, rel=0.02)
-    assert values["T_STACK"] == pytest.approx(3e-6, rel=0.02)
+    assert values["TAU_STACK"] == pytest.approx(150e-6, rel=0.02)
 
 
 def test_startup_fit_follows_its_inputs():
-    values = fit.fit_startup(startup_columns(pullup=100e-9, c_start=50e-15, t_stack=1.5e-6), 1.8)
+    values = fit.fit_startup(startup_columns(pullup=100e-9, c_kick=50e-15, c_start=50e-15, tau=60e-6), 1.8)
     assert values["I_PULLUP"] == pytest.approx(100e-9, rel=1e-3)
+    assert values["C_KICK"] == pytest.approx(50e-15, rel=0.02)
     assert values["C_START"] == pytest.approx(50e-15, rel=0.02)
-    assert values["T_STACK"] == pytest.approx(1.5e-6, rel=0.03)
+    assert values["TAU_STACK"] == pytest.approx(60e-6, rel=0.03)
 
 
 def test_startup_fit_rejects_a_pullup_that_rises_with_falling_supply():
@@ -62,9 +70,23 @@ def test_startup_fit_rejects_a_pullup_that_rises_with_falling_supply():
         fit.fit_startup(startup_columns(low_ratio=1.2), 1.8)
 
 
+def test_startup_fit_rejects_a_start_node_with_no_kick():
+    columns = startup_columns()
+    columns["v(xfast.st)"] = [0.0] * len(columns["time"])
+    with pytest.raises(BadWaveform):
+        fit.fit_startup(columns, 1.8)
+
+
+def test_startup_fit_rejects_an_injector_that_never_fires():
+    columns = startup_columns()
+    columns["i(vvbp_slow)"] = [1e-9] * len(columns["time"])
+    with pytest.raises(BadWaveform):
+        fit.fit_startup(columns, 1.8)
+
+
 def test_startup_fit_rejects_a_missing_waveform():
     columns = startup_columns()
-    del columns["i(vvbp)"]
+    del columns["i(vvbp_slow)"]
     with pytest.raises(BadWaveform):
         fit.fit_startup(columns, 1.8)
 
@@ -256,13 +278,22 @@ def run_model_wake(tmp_path, parameters):
 
 
 def test_model_starts_as_its_equations_say(tmp_path):
-    # Stack delay, then C V / I on the start node, then the core's delay and its rise into the 0.2% band
-    parameters = {"I_PULLUP": 40e-9, "V_PULLUP": 0.9, "T_STACK": 2e-6, "C_START": 20e-15, "V_INJECT": 0.6,
-                  "T_CORE_DELAY": 1e-6, "TAU_CORE": 0.3e-6}
-    expected = 2e-6 + 20e-15 * 0.6 / 40e-9 + 1e-6 + 0.3e-6 * math.log(1 / 0.002)
+    # A kick of 0.8 of the 20 ns edge reaches 0.6 V at 8.3 ns, then the core's delay and its rise into the 0.2% band
+    parameters = {"I_PULLUP": 40e-9, "V_PULLUP": 0.9, "C_KICK": 80e-15, "C_START": 20e-15, "TAU_STACK": 100e-6,
+                  "V_INJECT": 0.6, "T_CORE_DELAY": 1e-6, "TAU_CORE": 0.3e-6}
+    expected = 20e-9 * 0.6 / (0.8 * 1.8) + 1e-6 + 0.3e-6 * math.log(1 / 0.002)
     figures = run_model_wake(tmp_path, parameters)
     assert figures["core_start_us"] == pytest.approx(expected * 1e6, abs=0.03)
     assert figures["i_startup_na"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_model_stack_starts_the_core_without_a_kick(tmp_path):
+    # With a kick of 0.1 of the edge the stack's lag takes st from 0.18 V to 0.6 V: tau ln(1.62 / 1.2)
+    parameters = {"C_KICK": 10e-15, "C_START": 90e-15, "TAU_STACK": 2e-6, "V_INJECT": 0.6, "T_CORE_DELAY": 1e-6,
+                  "TAU_CORE": 0.3e-6}
+    expected = 20e-9 + 2e-6 * math.log(1.62 / 1.2) + 1e-6 + 0.3e-6 * math.log(1 / 0.002)
+    figures = run_model_wake(tmp_path, parameters)
+    assert figures["core_start_us"] == pytest.approx(expected * 1e6, abs=0.05)
 
 
 def test_model_pullup_follows_its_square_law(tmp_path):

@@ -31,7 +31,7 @@ def test_rtl_passes_every_check(tmp_path):
 
 
 def test_rtl_runs_at_both_waits(tmp_path):
-    assert failures_by_wait(run(tmp_path)) == {10: 0, 0: 0}
+    assert failures_by_wait(run(tmp_path)) == {5: 0, 0: 0}
 
 
 def test_planted_fault_fails_checks(tmp_path):
@@ -42,8 +42,8 @@ def test_planted_fault_fails_checks(tmp_path):
                    check=True)
     result = run(tmp_path, rtl)
     by_wait = failures_by_wait(result)
-    assert by_wait[10] > 0 and by_wait[0] > 0
-    assert failures(result) == by_wait[10] + by_wait[0]
+    assert by_wait[5] > 0 and by_wait[0] > 0
+    assert failures(result) == by_wait[5] + by_wait[0]
 
 
 def test_a_trial_count_cut_to_zero_fails_at_no_wait(tmp_path):
@@ -56,7 +56,7 @@ def test_a_trial_count_cut_to_zero_fails_at_no_wait(tmp_path):
     rtl = tmp_path / "mb_sar.sv"
     rtl.write_text(text)
     by_wait = failures_by_wait(run(tmp_path, rtl))
-    assert by_wait[10] == 0 and by_wait[0] > 0
+    assert by_wait[5] == 0 and by_wait[0] > 0
 
 
 def test_a_broken_source_fails_the_run(tmp_path):

@@ -51,6 +51,9 @@ BLOCK_WINDOW = 5e-6
 # the last 10 us
 STARTUP_DEAD = (25e-6, 29e-6)
 STARTUP_LIVE = 10e-6
+# Supply step bench: each level's final output is read over 1 us that ends 0.1 us before the next step or the end
+SUPPLY_FINAL = 1e-6
+SUPPLY_GUARD = 0.1e-6
 
 
 class BadWaveform(Exception):
@@ -243,7 +246,7 @@ def kick_figures(columns):
     falls, rises = crossings(time, clock, vdd / 2, False), crossings(time, clock, vdd / 2, True)
     if len(falls) < 2:
         raise BadWaveform(f"the latch clock fell {len(falls)} times, too few decisions to judge")
-    kick, errors, slowest, groups = 0.0, 0, 0.0, {True: [], False: []}
+    kick, judged, errors, slowest, groups = 0.0, 0, 0, 0.0, {True: [], False: []}
     for number, fall in enumerate(falls):
         before = interpolate(time, differential, fall - KICK_GUARD)
         high = before > 0
@@ -255,6 +258,7 @@ def kick_figures(columns):
         if steady and reset:
             inside = [value for t, value in zip(time, differential) if fall + KICK_GUARD < t < reset - KICK_GUARD]
             kick = max([kick, *(abs(value - before) for value in inside)])
+            judged += 1
         checks = [fall + KICK_PERIOD / 2 + KICK_AFTER_EDGE, fall + KICK_PERIOD - KICK_GUARD] if not reset else \
                  [reset + KICK_AFTER_EDGE, (falls[number + 1] if number + 1 < len(falls) else reset + KICK_PERIOD / 2) - KICK_GUARD]
         if any((interpolate(time, decision, at) > vdd / 2) != high for at in checks if at < time[-1]):
@@ -262,6 +266,8 @@ def kick_figures(columns):
         final = vdd if high else 0.0
         late = [t for t, value in zip(time, decision) if fall < t < fall + KICK_PERIOD / 2 and abs(value - final) > 0.1 * vdd]
         slowest = max(slowest, (late[-1] - fall) if late else 0.0)
+    if not judged:
+        raise BadWaveform("no decision had a steady input and a reset after it, so no kick was measured")
     if not groups[True] or not groups[False]:
         raise BadWaveform("the bench needs decisions of both signs to measure the preamp gain")
     mean = {sign: [sum(pair[part] for pair in pairs) / len(pairs) for part in (0, 1)] for sign, pairs in groups.items()}
@@ -400,16 +406,43 @@ def startup_figures(columns):
     }
 
 
+def supply_step_figures(columns):
+    """Supply step bench: time after each supply step from which the output stays within SETTLE_BAND of the level
+    that it settles at before the next step."""
+    time = column(columns, "time")
+    level = column(columns, "vlogic_v")[0] / 2
+    output = column(columns, "i(vout)")
+    steps = {"up": column(columns, "step_up_s")[0], "down": column(columns, "step_down_s")[0]}
+    ends = {"up": steps["down"], "down": time[-1] + SUPPLY_GUARD}
+    done = first_rise(time, column(columns, "v(done)"), level, 0)
+    if done is None or done > steps["up"] - SUPPLY_FINAL - SUPPLY_GUARD:
+        raise BadWaveform("the calibration did not finish before the supply steps")
+    figures = {}
+    for name, step in steps.items():
+        end = ends[name] - SUPPLY_GUARD
+        if end - SUPPLY_FINAL <= step:
+            raise BadWaveform(f"the {name} step leaves no time to settle")
+        final = average(time, output, end - SUPPLY_FINAL, end)
+        if final <= 0:
+            raise BadWaveform(f"the output sources no current after the {name} step ({final:.4g} A)")
+        outside = [t for t, value in zip(time, output) if step < t <= end and abs(value - final) > SETTLE_BAND * final]
+        figures[f"recovery_{name}_us"] = ((max(outside) if outside else step) - step) * 1e6
+        figures[f"iout_{name}_ua"] = final * 1e6
+    figures["recovery_us"] = max(figures["recovery_up_us"], figures["recovery_down_us"])
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "transfer", "major", "ramp", "block", "startup"])
+    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "transfer", "major", "ramp", "block", "startup",
+                                          "supply_step"])
     parser.add_argument("file", nargs="?", help="the wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     file = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures, "decision": decision_figures,
                    "fold": fold_figures, "steer": steer_figures, "transfer": transfer_figures, "major": major_figures, "ramp": ramp_figures, "block": block_figures,
-                   "startup": startup_figures}[args.bench]
+                   "startup": startup_figures, "supply_step": supply_step_figures}[args.bench]
         figures = measure(read_waveforms(file))
     except BadWaveform as error:
         print(f"error: {error}", file=sys.stderr)

@@ -26,105 +26,113 @@ temperature of the moment.
 ## Results
 
 Every figure below comes from the run of `signoff run signoff/maiden_bias.toml` inside `.ci/run` on commit
-52f36ca (2026-12-25, below), which ended `SIGNOFF OPEN` with `iout_mismatch_3sigma_tight` on the pending list,
-and the drawn blocks' own configurations each ended `SIGNOFF PASS` on the same tree. mb_core, mb_startup, mb_mirror and mb_trim are
-drawn, and every bench that holds them simulates their extracted layout (capacitance only). The comparator and
-the kit logic cells stay schematic, so a run that holds one of them counts as a schematic run. In the Netlist
-column, "extracted" means that every block of the run was extracted, "schematic and extracted" that the drawn
-blocks were extracted and the rest was schematic, and "model" that the figure comes from the real-number model,
-fitted at that corner from block runs that were themselves schematic and extracted. Mismatch is 30 fixed-seed
-samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff,
-1.98 V, 85 C, low R and C).
+the commit named below (2026-12-25), which ended `SIGNOFF PASS` with nothing on the pending list, and the drawn
+blocks' own configurations each ended `SIGNOFF PASS` on the same tree. All five analog blocks (mb_core, mb_startup,
+mb_trim, mb_mirror and mb_comparator) are drawn, and every bench that holds them simulates their extracted layout
+(capacitance only). The kit logic cells stay schematic, so a run that holds one of them counts as a schematic run.
+In the Netlist column, "extracted" means that every block of the run was extracted, "schematic and extracted"
+that the drawn blocks were extracted and the kit cells were schematic, and "model" that the figure comes from the
+real-number model, fitted at that corner from block runs that were themselves schematic and extracted. Mismatch
+is 30 fixed-seed samples at each corner. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 10.039 uA | tt | schematic and extracted | met |
-| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 10.045 uA (10.000 to 10.045) | ff_hot | schematic and extracted | met |
-| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 10.045 uA (10.000 to 10.045) | ff_hot | schematic and extracted | met |
-| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 9.867 uA (9.867 to 10.073) | ff_hot, sample 8 | schematic and extracted | met |
-| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 9.821 uA (band 9.821 to 10.156) | ff_hot | schematic and extracted | met |
-| The same, tight (`iout_mismatch_3sigma_tight`) | 9.85 to 10.15 uA | 9.821 uA (band 9.821 to 10.156) | ff_hot | schematic and extracted | missed, pending |
-| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 27.27 us | ss_cold | schematic and extracted | met |
-| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 27.21 us | ss_cold | schematic and extracted | met |
+| Output current after trim, 20 ns ramp, tt (`iout_trimmed_typ`) | 9.6 to 10.4 uA | 9.966 uA | tt | schematic and extracted | met |
+| Output current after trim, 20 ns ramp (`iout_trimmed`) | 9.6 to 10.4 uA | 10.045 uA (9.966 to 10.045) | ff_hot | schematic and extracted | met |
+| Output current after trim, 20 us ramp (`iout_trimmed_slow_ramp`) | 9.6 to 10.4 uA | 10.045 uA (9.966 to 10.045) | ff_hot | schematic and extracted | met |
+| Output current under mismatch, every sample (`iout_trimmed_mismatch`) | 9.6 to 10.4 uA | 10.065 uA (9.946 to 10.065) | ff_hot, sample 3 | schematic and extracted | met |
+| Output current under mismatch, mean plus and minus 3 sigma (`iout_mismatch_3sigma`) | 9.6 to 10.4 uA | 9.884 uA (band 9.884 to 10.113) | ff_hot | schematic and extracted | met |
+| The same, tight (`iout_mismatch_3sigma_tight`) | 9.85 to 10.15 uA | 9.884 uA (band 9.884 to 10.113) | ff_hot | schematic and extracted | met |
+| Crossing to ready, 20 ns ramp (`ready_fast_ramp`) | at most 30 us | 22.31 us | tt | schematic and extracted | met |
+| Crossing to ready, 20 us ramp (`ready_slow_ramp`) | at most 30 us | 22.35 us | ss_cold | schematic and extracted | met |
+| Crossing to ready with room for a slow clock (`ready_margin`) | at most 24 us | 22.31 us (22.29 to 22.31) | tt | schematic and extracted | met |
+| Recovery from a 10 ns supply step, code held (`supply_step_recovery`) | at most 2 us | 0.488 us (0.350 to 0.488) | ss_cold | schematic and extracted | met |
 | Core current after the 2 ms ramp (`core_start_slow_ramp`) | at least 2.5 uA | 7.15 uA (7.15 to 13.93) | ss_cold | extracted | met |
-| Start-up branch current once live (`startup_current`) | at most 100 nA | 74.9 nA | ff_hot | extracted | met |
-| Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 74.9 nA | ff_hot | extracted | missed, stretch row |
+| Start-up branch current once live (`startup_current`) | at most 100 nA | 26.4 nA | ff_hot | extracted | met |
+| Start-up branch current, stretch (`startup_current_stretch`) | at most 30 nA | 26.4 nA | ff_hot | extracted | met, stretch row |
 | Core loop gain peak (`core_loop_gain`) | at most 0.8 | 0.547 | ff_hot | schematic and extracted | met |
 | Line regulation, 1.62 to 1.98 V (`line_regulation`) | -2 to 2% | 0.172% | ss_cold | schematic and extracted | met |
-| Supply current after calibration (`supply_current`) | at most 70 uA | 47.9 uA | tt | schematic and extracted | met |
-| Supply current after calibration, low (`supply_current_low`) | at most 50 uA | 47.9 uA | tt | schematic and extracted | met |
-| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -1.97% | tt | model | met |
-| Model start-up branch current (`model_startup_current`) | at most 100 nA | 74.9 nA (28.2 to 74.9) | ff_hot | model | met |
-| Logic bench failures (`logic_bench`) | 0 | 0 | one run, waits of 10 and 0 cycles | model and RTL | met |
+| Supply current after calibration (`supply_current`) | at most 70 uA | 47.7 uA | tt | schematic and extracted | met |
+| Supply current after calibration, low (`supply_current_low`) | at most 50 uA | 47.7 uA | tt | schematic and extracted | met |
+| Model start-up time against transistors, 20 ns ramp (`model_startup`) | -20 to 20% | -13.2% | tt | model | met |
+| Model start-up branch current (`model_startup_current`) | at most 100 nA | 26.4 nA (9.9 to 26.4) | ff_hot | model | met |
+| Logic bench failures (`logic_bench`) | 0 | 0 | one run, waits of 5 and 0 cycles | model and RTL | met |
 | Outputs unknown after reset, Icarus (`logic_reset`) | 0 | 0 | one run | RTL | met |
 | Violations after routing, stock flow (`logic_routed`) | 0 | 0 | one run | routed mb_sar | met |
-| Worst slack, slow corner, 5% derate (`logic_slack_slow`) | at least 0 | 0.651 ns | ss, -40 C, 1.60 V | routed mb_sar | met |
-| Worst slack, fast corner, 5% derate (`logic_slack_fast`) | at least 0 | 0.174 ns | ff, 100 C, 1.95 V | routed mb_sar | met |
-| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 5.92 uA (band 5.92 to 15.98) | ss_cold | schematic and extracted | met, stretch row |
-| Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.77 mV (1.59 at tt, 1.69 at ss_cold) | ff_hot | schematic and extracted | met |
-| Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.321 mV | ff_hot | schematic and extracted | met |
+| Worst slack, slow corner, 5% derate (`logic_slack_slow`) | at least 0 | 0.184 ns | ss, -40 C, 1.60 V | routed mb_sar | met |
+| Worst slack, fast corner, 5% derate (`logic_slack_fast`) | at least 0 | 0.085 ns | ff, 100 C, 1.95 V | routed mb_sar | met |
+| Untrimmed output at code 128, 3 sigma, 8 codes inside the trim range (`iout_untrimmed_range`) | 5.2 to 150 uA | 5.83 uA (band 5.83 to 16.26) | ss_cold | schematic and extracted | met, stretch row |
+| Comparator offset sigma (`comparator_offset_sigma`) | at most 2 mV | 1.58 mV (1.52 at tt, 1.56 at ss_cold) | ff_hot | schematic and extracted | met |
+| Comparator offset sigma, block alone (`comparator_offset_sigma`, `signoff/mb_comparator.toml`) | at most 2 mV | 1.56 mV (1.50 at tt, 1.54 at ss_cold) | ff_hot | extracted | met |
+| Comparator kick at a decision (`comparator_kick`) | at most 0.5 mV | 0.435 mV | ff_hot | schematic and extracted | met |
 | Comparator decision held through reset (`comparator_hold`) | 0 errors | 0 | every corner | schematic and extracted | met |
-| Comparator decision time, 1.2 mV overdrive (`comparator_decision_time`) | at most 250 ns | 30.2 ns (6.7 at tt, 3.8 at ff_hot) | ss_cold | schematic and extracted | met |
+| Comparator decision time, 1.2 mV overdrive (`comparator_decision_time`) | at most 250 ns | 62.6 ns (8.4 at tt, 4.8 at ff_hot) | ss_cold | schematic and extracted | met |
 | Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 245 mV | ss_cold | extracted | met |
 | Trim transfer, codes 64 and 255 against code/128 (`trim_transfer_linearity`) | -1 to 1% | 0.57% (-0.50 at ss_cold, 0.26 at tt) | ff_hot | schematic and extracted | met |
-| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.146 step | ff_hot | schematic and extracted | met |
+| 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.139 step | tt | schematic and extracted | met |
 | Major trim step sigma, code 127 to 128 (`trim_major_step_sigma`, `signoff/mb_trim.toml`) | at most 0.5 LSB | 0.472 LSB (0.370 at tt, 0.314 at ff_hot) | ss_cold | extracted | met |
 | Major trim step without mismatch (`trim_major_step_nominal`, `signoff/mb_trim.toml`) | 0.75 to 1.25 LSB | 0.912 LSB (0.934 at tt, 0.946 at ff_hot) | ss_cold | extracted | met |
 
 The project's own rows, which come from the design reviews and the model, are `iout_mismatch_3sigma`,
-`iout_mismatch_3sigma_tight`, `supply_current_low`, `model_startup_current`, `iout_untrimmed_range`,
-`comparator_offset_sigma`, `comparator_kick`, `comparator_hold`, `comparator_decision_time`,
-`mirror_fold_headroom`, `trim_transfer_linearity`, `trim_step_settling` and, in the trim array's own configuration,
-`trim_major_step_sigma` and `trim_major_step_nominal`. The nominal row was added after the CI run of 52f36ca and
-is met in the CI run of 4514692 below. A bit-3 slice wired to bit 7's line makes it read 15.9 LSB (a patched copy,
-on the schematic). The others are the specification's locked rows. `signoff/pending`, the list of what is
-not met or not built, holds one row, `iout_mismatch_3sigma_tight`. Its band at ff_hot over the 30 samples of
-that run is 9.821 to 10.156 uA against 9.85 to 10.15 uA. The three attempts to mend it and the record of 100
-samples are in the design note "Tight mismatch band at ff_hot".
+`iout_mismatch_3sigma_tight`, `supply_current_low`, `ready_margin`, `supply_step_recovery`,
+`model_startup_current`, `iout_untrimmed_range`, `comparator_offset_sigma`, `comparator_kick`, `comparator_hold`,
+`comparator_decision_time`, `mirror_fold_headroom`, `trim_transfer_linearity`, `trim_step_settling` and, in the
+blocks' own configurations, `trim_major_step_sigma`, `trim_major_step_nominal` and the comparator's offset row.
+The others are the specification's locked rows. `signoff/pending`, the list of what is not met or not built, is
+empty. `iout_mismatch_3sigma_tight` had been pending at ff_hot (design note "Tight mismatch band at ff_hot"). The
+drawn comparator, with its lower offset and its netlist, gives a new draw of the 30 samples, whose band at ff_hot
+is 9.884 to 10.113 uA. That is one draw of 30 samples. Over the 100 samples a
+corner of `make mismatch` the band at ff_hot is 9.868 to 10.122 uA, so the row holds there too, with 0.018 uA to
+spare at the low end.
 
-In that run the final codes were 128 at tt, 180 at ss_cold and 90 at ff_hot, and the model reached the same
-three codes. The supply current after calibration is 47.9 uA at tt, 40.3 uA at ss_cold and 58.5 uA at ff_hot.
-With the code held, the copy carries 9.999 uA at code 128, 4.990 uA at code 64 and 19.97 uA at code 255 at tt
-(`trim_transfer`, done low, so without the half unit), which is code/128 within -0.19% and +0.26%. The major
-trim step, from code 127 to 128 on the trim array alone, has a sigma of 0.370, 0.472 and 0.314 LSB at tt,
-ss_cold and ff_hot over the 30 samples of `signoff run signoff/mb_trim.toml`, and 0.300, 0.382 and 0.254 LSB over
-100 samples (`signoff sim signoff/mb_trim.toml trim_major_step --corner tt,ss_cold,ff_hot --samples 100`), so
-the signoff draw sits high and the row holds with a margin of 0.03 LSB on it. The stretch row on the start-up
-current is recorded as measured and gates nothing (design note "Start-up branch current against the stretch
-row").
+In that run the final codes were 127 at tt, 180 at ss_cold and 90 at ff_hot. At tt the copy carries about 10.0 uA
+at code 128 during the search, so the sense node sits within about 0.1 mV of vref there and the decision turns on
+a few tens of microvolts. The drawn comparator's offset without mismatch is -0.03 mV (+0.03 mV on the schematic),
+and the search ends on 127 where it ended on 128 before. The model, fitted with that offset, reaches 128 at tt and
+the transistors' 180 and 90 at the other corners. The supply current after calibration is 47.7 uA at tt, 40.3 uA at
+ss_cold and 58.4 uA at ff_hot. With the code held, the copy carries code/128 within -0.19% and +0.26% at tt at
+codes 64 and 255 (`trim_transfer`, done low, so without the half unit). The major trim step, from code 127 to 128
+on the trim array alone, has a sigma of 0.370, 0.472 and 0.314 LSB at tt, ss_cold and ff_hot over the 30 samples of
+`signoff run signoff/mb_trim.toml`, and 0.300, 0.382 and 0.254 LSB over 100 samples (`signoff sim
+signoff/mb_trim.toml trim_major_step --corner tt,ss_cold,ff_hot --samples 100`, on the tree of the drawn trim
+array), so the signoff draw sits high and the row holds with a margin of 0.03 LSB on it.
 
-Five planted faults were caught in that run: the swapped comparator inputs gave 0.041 uA at tt, the short
-start-up segments, drawn and in the schematic, gave 305 nA at ff_hot on the transistors and 305 nA in the model
-fitted from the faulty netlists, the start-up without its injector left the core at 5.6e-6 to 1.4e-4 uA on the
-2 ms ramp at every corner, and the SAR that keeps its trial bit gave 60 failures in the logic bench (30 at each
-wait). The mirror fault fails LVS of `signoff/mb_mirror.toml`.
+The start-up now has a 100 fF MIM capacitor from `vdd` to `st`, which fires the injector during any fast or
+medium ramp, and a stack of 31 segments of 20 um, so the pull-up draws 26.4 nA once live at ff_hot and the stretch
+row is met (design note "Start-up branch current against the stretch row"). The core is within 0.2% of its final
+current 3.44 to 3.84 us after the crossing on the 20 ns ramp, so the settle wait is five cycles instead of ten and
+ready comes 22.3 us after the crossing at every corner. A 10 ns supply step from 1.62 to 1.98 V or back, with the
+code held, disturbs the output for 0.35 to 0.49 us (`supply_step`).
 
-`make mismatch` ran 100 samples of `wake_fast` at each corner with the trim array extracted. The trimmed current
-had a sigma of 0.034 uA at tt, 0.034 uA at ss_cold and 0.053 uA at ff_hot, all 300 samples lay between 9.867 and
-10.133 uA, the 3-sigma bands were 9.902 to 10.107 uA at tt, 9.903 to 10.105 uA at ss_cold and 9.844 to 10.161 uA at
-ff_hot, and the codes ranged from 80 to 215 (`doc/mismatch.md`). So the 100-sample record misses the tight band
-at ff_hot as the signoff run's 30 samples do, and holds it at tt and ss_cold.
+Five planted faults were caught in that run: the swapped comparator inputs gave 0.040 uA at tt, the start-up
+stack of 3 segments instead of 31, drawn and in the schematic, gave 279 nA at ff_hot on the transistors and in the
+model fitted from the faulty netlists, the start-up without its injector left the core at 5.6e-6 to 1.4e-4 uA on
+the 2 ms ramp at every corner, and the SAR that keeps its trial bit gave 60 failures in the logic bench (30 at
+each wait). The mirror fault fails LVS of `signoff/mb_mirror.toml`.
+
+`make mismatch` ran 100 samples of `wake_fast` at each corner with every analog block extracted. The trimmed
+current had a sigma of 0.032 uA at tt, 0.033 uA at ss_cold and 0.042 uA at ff_hot, all 300 samples lay between
+9.887 and 10.101 uA, the 3-sigma bands were 9.906 to 10.098 uA at tt, 9.904 to 10.101 uA at ss_cold and 9.868 to
+10.122 uA at ff_hot, and the codes ranged from 81 to 204 (`doc/mismatch.md`).
 
 `make crossings` ran each block's shortest bench once at five crossings of the specification's ranges: ss at
 -40 C with low R and C, ff at 85 C and 1.62 V, ff at 85 C with high R and C, ss at 85 C and 1.62 V, and ff at
--40 C and 1.98 V, with the trim array extracted (`doc/crossings.md`). Every row held at every crossing. The
-closest were `trim_step_settling` at 0.160 step (ff, 85 C, high R and C), `comparator_kick` at 0.275 mV (the same
-crossing), `comparator_decision_time` at 35.2 ns (ss, -40 C, low R and C) and the start-up branch current at
-85.4 nA (ff, -40 C, 1.98 V), which is higher than the 74.9 nA of the specification's ff_hot. The record also
-prints `supply_current_low`, a row at tt, at every crossing, where it reads up to 58.2 uA. `make model-records`
-gives the clock range and the calibration over temperature from the model (`doc/model-records.md`). The
-datasheet is `doc/datasheet.md`, and its curves and the figures on drift with the code held and on supply ripple
-come from `make datasheet`, rerun on this tree.
+-40 C and 1.98 V, with every analog block extracted (`doc/crossings.md`). Every row that the runs could measure
+held, with two exceptions that the specification's corners do not judge. The start-up branch current reads
+30.13 nA at ff, -40 C and 1.98 V, just over the stretch goal of 30 nA that the specification sets at ff_hot. The
+comparator's kick was not measured at ff, 85 C with high R and C: there the kick of the reset edge keeps the
+sense input moving by more than 50 uV in the 300 ns before every decision, so the measure fails rather than
+report a figure (design note "Comparator kick not measured at one crossing"). The closest of the rest were
+`trim_step_settling` at 0.202 step (ff, 85 C, high R and C), `comparator_decision_time` at 89.6 ns (ss, -40 C, low
+R and C) and `ready_margin` at 22.36 us. The record also prints `supply_current_low`, a row at tt, at every
+crossing, where it reads up to 58.2 uA. `make model-records` gives the clock range and the calibration over
+temperature from the model (`doc/model-records.md`). The datasheet is `doc/datasheet.md`, and its curves and the
+figures on drift with the code held and on supply ripple come from `make datasheet`, rerun on this tree.
 
-One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) with the trim array extracted takes
-20.3 s of CPU time, and `wake_slow` 25.0 s, measured by rerunning the decks that `signoff sim` wrote under `time`
-with one ngspice thread on an otherwise idle machine, co-simulated logic included. The same measure gives 12.5 s
-for `wake_fast` on commit 93ce2a7, before the array was drawn. The whole `.ci/run` on commit 52f36ca, in a fresh clone with an empty HOME beside the specification's shared
-folder, took 14.7 minutes on 8 cores and 83.5 CPU minutes (user and system time of the run and every process
-under it), and 14.3 minutes and 81.5 CPU minutes with nothing beside it (the lock check then reads N/A). On commit 4514692,
-which adds `trim_major_step_nominal`, it took 14.2 minutes and 80.2 CPU minutes beside the shared folder, with
-the same verdicts. Against
-the budget of 200 CPU minutes that leaves room, and a machine with 2 cores needs about 45 minutes.
+One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) with every analog block extracted takes
+21.0 s of CPU time, measured by rerunning the deck that `signoff sim` wrote under `time` with one ngspice
+thread, co-simulated logic included. The time of the whole `.ci/run` follows its run.
 
 ## Drawn blocks
 
@@ -135,9 +143,10 @@ wiring, and its own configuration of kind analog with DRC, LVS, extraction and o
 | Block | Area (signoff) | DRC and LVS | Row on the block alone | Figure |
 |---|---|---|---|---|
 | `mb_core` | 2179 um2 | no violation, 14 devices and 6 ports match | `core_current_untrimmed`, 5.5 to 18 uA | 7.15 to 13.93 uA |
-| `mb_startup` | 283 um2 | no violation, 13 devices and 4 ports match | `startup_pullup_block`, at most 100 nA | 74.9 nA at ff_hot |
+| `mb_startup` | 660 um2 | no violation, 34 devices and 4 ports match | `startup_pullup_block`, at most 100 nA | 26.4 nA at ff_hot |
 | `mb_mirror` | 3882 um2 | no violation, 29 devices and 7 ports match | `mirror_steer_match`, -0.1 to 0.1% | -0.003 to 0.004% |
 | `mb_trim` | 13994 um2 | no violation, 35 devices and 23 ports match | `trim_major_step_sigma`, at most 0.5 LSB | 0.314 to 0.472 LSB, 30 samples |
+| `mb_comparator` | 3774 um2 | no violation, 58 devices and 9 ports match | `comparator_offset_sigma`, at most 2 mV | 1.50 to 1.56 mV, 30 samples |
 
 The core's NMOS 1:4 pair is drawn D BB AA BB D with dummies, where the unit device shares its drain strip with a
 dummy finger whose gate, source and drain are all on `na`, so every island of the pair has the same two-finger
@@ -159,9 +168,21 @@ pfet_01v8 carries 3.9 times the current per um in a 1 um strip that it does in a
 slices of eight units at the unit's length"), and 32 slices rather than 255 unit strips keep the whole-circuit
 runs within CI's budget (design note "Trim array drawn within the CPU budget").
 
-| mb_core | mb_startup | mb_mirror |
-|---|---|---|
-| ![mb_core](doc/layout/mb_core.png) | ![mb_startup](doc/layout/mb_startup.png) | ![mb_mirror](doc/layout/mb_mirror.png) |
+The start-up's 31 stack segments run as a serpentine of rows under one poly plate in an n-well ring, with the
+7 by 7 um kick capacitor on metal3 and metal4 over the top of the stack and the discharge and injector beside it.
+
+The comparator's input pair is two rows, D A B B A D over D B A A B D, in its own n-well on `cs` with the
+cascodes above it. The load resistors are ten 50 um strips below it, D M P P M M P P M D. Each side column holds
+a follower in its own well, the accumulation capacitor of that preamp output and the follower source, mirrored
+about the latch's axis, with the integration MIM capacitors over the followers. The latch, its reset devices and
+the set-reset latch form the top band, mirrored about the axis, and the clock comes down the axis on metal3 from
+the top edge, two tracks from either latch output, while `inp` and `inn` enter at the bottom edge beside grounded
+metal3 tracks. Two nfets of 95 um2 beside the follower wells hold `cs` (design note "Comparator kick on the drawn
+block").
+
+| mb_core | mb_startup | mb_mirror | mb_comparator |
+|---|---|---|---|
+| ![mb_core](doc/layout/mb_core.png) | ![mb_startup](doc/layout/mb_startup.png) | ![mb_mirror](doc/layout/mb_mirror.png) | ![mb_comparator](doc/layout/mb_comparator.png) |
 
 ![mb_trim](doc/layout/mb_trim.png)
 
@@ -200,7 +221,7 @@ plots.
 | `make model-records` | The model fitted at the three corners and over temperature, its clock range and the trim transfer over the 256 codes, recorded in `doc/model-records.md` (about 2 minutes on 8 cores) |
 | `make datasheet` | The datasheet's curve runs and plots in `doc/plots/` (drift and ripple included), and its characteristics table from the last signoff run (after `make model-records` and `signoff run signoff/maiden_bias.toml`, about 5 minutes on 8 cores) |
 
-The comparator offset, the trim array's gate load and the model fit can also be run by hand, for example
+The trim array's gate load and the model fit can also be run by hand, for example
 `signoff sim signoff/maiden_bias.toml model_startup --corner tt`. The logic's checks run alone as
 `bash model/sar_bench.sh`, `bash rtl/tb/sar_reset.sh` and `bash flow/sar_flow.sh` (the flow's work folders go
 to `build/flow/`).
@@ -210,18 +231,19 @@ to `build/flow/`).
 
 ## Calibration
 
-When the synchronised wake rises, mb_sar loads code 128 and holds it for a settle wait of ten cycles, so the
-mirror chain already carries the first trial current when the first decision comes, 12.5 us or more after the
-crossing. Each later trial gets two clock cycles, except the last, because the sense node (60 kOhm and up to
-3.3 pF) needs about 1 us to settle to a quarter step. The comparator decides on the falling edge and the SAR
-applies the decision on the next rising edge. A decision of "too high" clears the trial bit, so the search finds
-the largest code whose current does not exceed the target, and the half-unit cell switched in by `done` rounds
-the held output to the nearest step. The search is done 24 cycles after the synchronised wake, 27 us after the
-crossing at the latest clock phase.
+When the synchronised wake rises, mb_sar loads code 128, enables the comparator and holds the code for a settle
+wait of five cycles, so the core (live 3.4 to 3.8 us after the crossing), the mirror chain and the comparator's
+tail node have settled when the first decision comes, 7.5 us or more after the crossing. Each later trial gets two
+clock cycles, except the last, because the sense node (60 kOhm and up to 3.3 pF) needs about 1 us to settle to a
+quarter step. The comparator decides on the falling edge and the SAR applies the decision on the next rising edge.
+A decision of "too high" clears the trial bit, so the search finds the largest code whose current does not exceed
+the target, and the half-unit cell switched in by `done` rounds the held output to the nearest step. The search
+is done 19 cycles after the synchronised wake, 22 us after the crossing at the latest clock phase, so a clock
+period 10% long still ends it within 24.2 us.
 
 During the search the output copy's current goes to `rsense` and `iout` carries nothing. When `done` rises, the
 gates of the copy's two cascodes swap between the cascode bias and vdd, so the same copy that the comparator
-judged now drives `iout`, together with the half unit. The output is within 2% of its final value 0.15 to 0.27 us
+judged now drives `iout`, together with the half unit. The output is within 2% of its final value 0.30 to 0.31 us
 after `done` in the signoff run (`t_ready_us` less `t_done_us` of `wake_fast`). A receiver that needs its bias
 during the search must take it from elsewhere.
 
@@ -230,7 +252,7 @@ during the search must take it from elsewhere.
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, and the top level (`maiden_bias_analog` with every analog block, `maiden_bias` with the trim search as well) |
-| `layout/` | One Magic script a drawn block (mb_core, mb_startup, mb_mirror, mb_trim) |
+| `layout/` | One Magic script a drawn block (mb_core, mb_startup, mb_mirror, mb_trim, mb_comparator) |
 | `rtl/` | `mb_sar` and its co-simulation top `mb_sar_cosim` (one input and one output vector for d_cosim), and its reset test in `rtl/tb/` |
 | `model/` | The real-number model, its fit from block runs (`fit.py`, with the block decks in `model/decks/`), the `model_startup` command, the logic bench, the trim transfer bench and the model records |
 | `flow/` | The stock OpenROAD flow of mb_sar with its constraints, and the derated slack at one corner |

@@ -52,3 +52,10 @@ search passes through (about 0.030 uA, the remainder of the 100-sample sigma). T
 is about 1.6% against the row's 1.5%. No one of them can be removed by a small change, so the row stays in
 `signoff/pending` with this record. A ninth trim bit would halve the first term, and swapping the comparator's
 inputs between two decisions would cancel the second.
+
+**Status with the comparator drawn.** The drawn comparator (offset sigma 1.52 to 1.58 mV over the same 30 seeds in
+`signoff/maiden_bias.toml`, against 1.59 to 1.77 mV on the schematic) and the new netlist give a new draw. Over the 30
+samples of the signoff run the band at ff_hot is 9.884 to 10.113 uA, and over the 100 samples of `make mismatch`
+9.868 to 10.122 uA, so the row is met on both and was taken off the pending list. The margin at ff_hot is 0.018 uA
+on the 100-sample record, and the cure named above (a finer step at the strong corner) was not tried.
+
