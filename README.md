@@ -26,7 +26,7 @@ temperature of the moment.
 ## Results
 
 Every figure below comes from the run of `signoff run signoff/maiden_bias.toml` inside `.ci/run` on commit
-the commit named below (2026-12-25), which ended `SIGNOFF PASS` with nothing on the pending list, and the drawn
+e2d3c18 (2026-12-25, below), which ended `SIGNOFF PASS` with nothing on the pending list, and the drawn
 blocks' own configurations each ended `SIGNOFF PASS` on the same tree. All five analog blocks (mb_core, mb_startup,
 mb_trim, mb_mirror and mb_comparator) are drawn, and every bench that holds them simulates their extracted layout
 (capacitance only). The kit logic cells stay schematic, so a run that holds one of them counts as a schematic run.
@@ -71,7 +71,7 @@ and ff_hot (ff, 1.98 V, 85 C, low R and C).
 | Mirror fold Vds minus Vdsat (`mirror_fold_headroom`) | at least 50 mV | 245 mV | ss_cold | extracted | met |
 | Trim transfer, codes 64 and 255 against code/128 (`trim_transfer_linearity`) | -1 to 1% | 0.57% (-0.50 at ss_cold, 0.26 at tt) | ff_hot | schematic and extracted | met |
 | 64-step trial residual at the decision (`trim_step_settling`) | at most 0.25 step | 0.139 step | tt | schematic and extracted | met |
-| Major trim step sigma, code 127 to 128 (`trim_major_step_sigma`, `signoff/mb_trim.toml`) | at most 0.5 LSB | 0.472 LSB (0.370 at tt, 0.314 at ff_hot) | ss_cold | extracted | met |
+| Major trim step sigma, code 127 to 128 (`trim_major_step_sigma`, `signoff/mb_trim.toml`) | at most 0.5 LSB | 0.485 LSB (0.380 at tt, 0.323 at ff_hot) | ss_cold | extracted | met |
 | Major trim step without mismatch (`trim_major_step_nominal`, `signoff/mb_trim.toml`) | 0.75 to 1.25 LSB | 0.912 LSB (0.934 at tt, 0.946 at ff_hot) | ss_cold | extracted | met |
 
 The project's own rows, which come from the design reviews and the model, are `iout_mismatch_3sigma`,
@@ -93,10 +93,12 @@ and the search ends on 127 where it ended on 128 before. The model, fitted with 
 the transistors' 180 and 90 at the other corners. The supply current after calibration is 47.7 uA at tt, 40.3 uA at
 ss_cold and 58.4 uA at ff_hot. With the code held, the copy carries code/128 within -0.19% and +0.26% at tt at
 codes 64 and 255 (`trim_transfer`, done low, so without the half unit). The major trim step, from code 127 to 128
-on the trim array alone, has a sigma of 0.370, 0.472 and 0.314 LSB at tt, ss_cold and ff_hot over the 30 samples of
-`signoff run signoff/mb_trim.toml`, and 0.300, 0.382 and 0.254 LSB over 100 samples (`signoff sim
-signoff/mb_trim.toml trim_major_step --corner tt,ss_cold,ff_hot --samples 100`, on the tree of the drawn trim
-array), so the signoff draw sits high and the row holds with a margin of 0.03 LSB on it.
+on the trim array alone, has a sigma of 0.380, 0.485 and 0.323 LSB at tt, ss_cold and ff_hot over the 30 samples of
+`signoff run signoff/mb_trim.toml`. The bench biases the array from the schematic core and start-up, so the new
+start-up redrew every sample, and the draw at ss_cold came out 0.013 LSB higher than on the tree before (0.472).
+Over 100 samples it is 0.315, 0.402 and 0.268 LSB on this tree (`signoff sim signoff/mb_trim.toml
+trim_major_step --corner tt,ss_cold,ff_hot --samples 100 -j 8`, 0.300, 0.382 and 0.254 LSB on the tree before), so
+the signoff draw sits high and the row holds with a margin of 0.015 LSB on it.
 
 The start-up now has a 100 fF MIM capacitor from `vdd` to `st`, which fires the injector during any fast or
 medium ramp, and a stack of 31 segments of 20 um, so the pull-up draws 26.4 nA once live at ff_hot and the stretch
@@ -132,7 +134,12 @@ figures on drift with the code held and on supply ripple come from `make datashe
 
 One whole-circuit transient (`wake_fast` at tt, 34 us after the crossing) with every analog block extracted takes
 21.0 s of CPU time, measured by rerunning the deck that `signoff sim` wrote under `time` with one ngspice
-thread, co-simulated logic included. The time of the whole `.ci/run` follows its run.
+thread, co-simulated logic included, against 20.3 s before the comparator was drawn. The whole `.ci/run` on
+commit e2d3c18, in a fresh clone with an empty HOME beside the specification's shared folder, took 24.3 minutes
+on 8 cores and 153.1 CPU minutes (user and system time of the run and every process under it). With nothing beside it (the lock check then reads N/A) it took 24.6 minutes and 154.0 CPU minutes. The drawn
+comparator's own configuration adds its 30-sample offset row (about 5 minutes of the wall time), and the offset
+bench on the extracted comparator costs more than on its schematic. Against the budget of 200 CPU minutes that
+leaves room, and a machine with 2 cores needs about 80 minutes.
 
 ## Drawn blocks
 
@@ -145,7 +152,7 @@ wiring, and its own configuration of kind analog with DRC, LVS, extraction and o
 | `mb_core` | 2179 um2 | no violation, 14 devices and 6 ports match | `core_current_untrimmed`, 5.5 to 18 uA | 7.15 to 13.93 uA |
 | `mb_startup` | 660 um2 | no violation, 34 devices and 4 ports match | `startup_pullup_block`, at most 100 nA | 26.4 nA at ff_hot |
 | `mb_mirror` | 3882 um2 | no violation, 29 devices and 7 ports match | `mirror_steer_match`, -0.1 to 0.1% | -0.003 to 0.004% |
-| `mb_trim` | 13994 um2 | no violation, 35 devices and 23 ports match | `trim_major_step_sigma`, at most 0.5 LSB | 0.314 to 0.472 LSB, 30 samples |
+| `mb_trim` | 13994 um2 | no violation, 35 devices and 23 ports match | `trim_major_step_sigma`, at most 0.5 LSB | 0.323 to 0.485 LSB, 30 samples |
 | `mb_comparator` | 3774 um2 | no violation, 58 devices and 9 ports match | `comparator_offset_sigma`, at most 2 mV | 1.50 to 1.56 mV, 30 samples |
 
 The core's NMOS 1:4 pair is drawn D BB AA BB D with dummies, where the unit device shares its drain strip with a
