@@ -48,13 +48,19 @@ wake: all
 
 # Longer records that CI does not make. A run that fails is kept in the record as a failed run.
 MISMATCH_RUN := signoff sim signoff/maiden_bias.toml wake_fast --corner tt,ss_cold,ff_hot --samples 100 -j $(CORES) --out $(BUILD)/mismatch
+# The 100 uA range on 30 samples a corner, because a whole-circuit run costs about a CPU-minute
+MISMATCH_LNA_RUN := signoff sim signoff/maiden_bias.toml wake_fast_lna --corner tt,ss_cold,ff_hot --samples 30 -j $(CORES) --out $(BUILD)/mismatch_lna
 mismatch: all
 	$(MISMATCH_RUN) > $(BUILD)/mismatch.log 2>&1 || true
 	python3 tools/records.py mismatch $(BUILD)/mismatch $(BUILD)/mismatch.log --command "$(MISMATCH_RUN)" > $(BUILD)/mismatch.md
 	mv $(BUILD)/mismatch.md doc/mismatch.md
+	$(MISMATCH_LNA_RUN) > $(BUILD)/mismatch_lna.log 2>&1 || true
+	python3 tools/records.py mismatch $(BUILD)/mismatch_lna $(BUILD)/mismatch_lna.log --high-range \
+		--command "$(MISMATCH_LNA_RUN)" > $(BUILD)/mismatch_lna.md
+	mv $(BUILD)/mismatch_lna.md doc/mismatch_lna.md
 
 CROSSING_BENCHES := core_block startup_block core_ramp core_loop mirror_fold mirror_steer comparator_kick supply_step \
-	comparator_decision trim_step trim_transfer wake_fast
+	comparator_decision trim_step trim_transfer wake_fast wake_fast_lna mirror_ratio
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_low_vdd,ff_hot_high_rc,ss_hot_low_vdd,ff_cold_high_vdd
 CROSSING_RUN := signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(CORES) --out $(BUILD)/crossings
 crossings: all
@@ -98,6 +104,8 @@ datasheet: all
 	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at temp=-40,0,27,55,85 -j $(CORES) --out $(DATASHEET_DIR)/temp > $(DATASHEET_DIR)/temp.log 2>&1 || true
 	$(DATASHEET_SIM) wake_fast --corner tt --samples 0 --at vdd=1.62,1.71,1.8,1.89,1.98 -j $(CORES) --out $(DATASHEET_DIR)/supply > $(DATASHEET_DIR)/supply.log 2>&1 || true
 	$(DATASHEET_SIM) compliance --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/compliance > $(DATASHEET_DIR)/compliance.log 2>&1
+	$(DATASHEET_SIM) compliance_lna --corner ss_cold --samples 0 --out $(DATASHEET_DIR)/compliance_lna > $(DATASHEET_DIR)/compliance_lna.log 2>&1
+	$(DATASHEET_SIM) wake_fast_lna --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/wake_lna > $(DATASHEET_DIR)/wake_lna.log 2>&1 || true
 	$(DATASHEET_SIM) output_noise --corner tt,ss_cold,ff_hot --samples 0 -j $(CORES) --out $(DATASHEET_DIR)/noise > $(DATASHEET_DIR)/noise.log 2>&1
 	$(DATASHEET_SIM) wake_fast --corner tt,ss_cold,ff_hot --samples 0 --at temp=27 -j $(CORES) --out $(DATASHEET_DIR)/calibration > $(DATASHEET_DIR)/calibration.log 2>&1 || true
 # drift holds the code that the search reached at 27 C, ripple the one that it reached at the corner

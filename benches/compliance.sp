@@ -1,6 +1,6 @@
 Maiden-bias output compliance at code 128, output swept from 0 V to VDD
 .include ../cells/maiden_bias.spice
-.param vio={vdd}
+.param vio={vdd} range_level=0
 .include held_parts.spice
 
 vsupply vdd 0 {vdd}

@@ -3,7 +3,7 @@ Maiden-bias drift from -40 to 85 C with the code held from a calibration at 27 C
 * from a run of wake_fast --at temp=27 and passes it with --at code=N. 128 is the code at tt.
 .param code=128
 .include ../cells/maiden_bias.spice
-.param vio={vdd}
+.param vio={vdd} range_level=0
 .include held_code_parts.spice
 
 vsupply vdd 0 {vdd}

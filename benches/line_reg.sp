@@ -4,6 +4,7 @@ Maiden-bias line regulation, calibrated at 1.8 V, then 1.62 V and 1.98 V with th
 
 * This bench sets its own supply, so the bench parts swing at the calibration supply.
 .param vio=1.8
+.param range_level=0
 .param crossing={20n*1.62/1.8}
 .csparam vlogic=1.8
 

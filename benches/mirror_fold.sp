@@ -9,7 +9,8 @@ rdone_q done_source done_q 200
 xdrive_done_b done_q 0 0 vdd vdd doneb sky130_fd_sc_hd__inv_1
 xdrive_done doneb 0 0 vdd vdd done sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 itrim done doneb rsense iout mb_mirror
+* Low range: the nine groups off, their current and leakage to vss
+xdut vdd 0 itrim done doneb rsense iout 0 0 vdd 0 vdd mb_mirror
 
 * sense load and held output
 rload rsense 0 60k

@@ -1,7 +1,7 @@
 Maiden-bias output current noise at code 128, output held at 0.6 V
 * An estimate from .noise about the operating point, because ngspice has no periodic noise analysis.
 .include ../cells/maiden_bias.spice
-.param vio={vdd}
+.param vio={vdd} range_level=0
 .include held_parts.spice
 
 vsupply vdd 0 {vdd}

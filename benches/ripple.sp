@@ -4,7 +4,7 @@ Maiden-bias output current per volt of supply ripple, code held, output held at 
 * The trim logic's pins stay at DC. The trim drivers inside sit on vdd, so the code lines ripple as on chip.
 .param code=128
 .include ../cells/maiden_bias.spice
-.param vio={vdd}
+.param vio={vdd} range_level=0
 .include held_code_parts.spice
 
 vsupply vdd 0 dc {vdd} ac 1

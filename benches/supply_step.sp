@@ -6,6 +6,7 @@ Maiden-bias supply steps with the code held: calibrated at 1.62 V, then 1.98 V a
 
 * This bench sets its own supply, so the bench parts swing at the calibration supply.
 .param vio=1.62
+.param range_level=0
 .param crossing=20n
 .param step_up=30u step_down=38u stop=46u
 .csparam step_up={step_up}

@@ -19,8 +19,9 @@ vbit7 code7_q 0 pwl(0 0 1u 0 {1u+150p} {vdd} {step1+1n} {vdd} {step1+1n+150p} 0 
 vbit6 code6_q 0 pwl(0 0 {step1+1n} 0 {step1+1n+150p} {vdd} {step2+1n} {vdd} {step2+1n+150p} 0 {step3+1n} 0 {step3+1n+150p} {vdd})
 vlow low 0 0
 venable enable 0 {vdd}
+* Low range: range_q, lna_join_q and lna_on_q held low
 xdut vdd 0 clk vref rsense iout enable cmp low done
-+ low low low low low low code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7 maiden_bias_analog
++ low low low low low low code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7 low low low maiden_bias_analog
 
 .control
 save time v(rsense)

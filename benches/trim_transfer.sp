@@ -38,9 +38,10 @@ vreference vref 0 0.6
 vsense rsense 0 0.6
 vout iout 0 0.6
 
+* Low range: range_q, lna_join_q and lna_on_q held low
 xdut vdd 0 clk vref rsense iout cmp_en cmp done_q done
 + code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7
-+ maiden_bias_analog
++ 0 0 0 maiden_bias_analog
 
 .control
 save i(vsense)

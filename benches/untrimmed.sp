@@ -2,7 +2,7 @@ Maiden-bias untrimmed output, code 128 held from a 20 ns supply ramp
 * The output before any search, which the trim must bring to 10 uA. The core starts within 9 us at every
 * corner, and the output is read over the last 2 us of the run.
 .include ../cells/maiden_bias.spice
-.param vio={vdd}
+.param vio={vdd} range_level=0
 .include held_parts.spice
 
 vsupply vdd 0 pwl(0 0 20n {vdd})

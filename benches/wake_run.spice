@@ -10,6 +10,10 @@
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
+* Gear integration. With the trapezoidal rule the output current after done can ring from one 10 ns step to the
+* next by about 2%, which moved the ready time by 0.3 us at one crossing.
+.option method=gear
+
 * Core branch current, from a bench copy of the core resistor held at the voltage of xdut.xanalog.xcore.ns by a
 * voltage-controlled source. The copy draws nothing from the core, and ns is a labelled net of the layout.
 * Under mismatch the copy keeps its own draw, so core_ua is then nominal, while the start time is exact.

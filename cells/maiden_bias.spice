@@ -3,6 +3,7 @@
 * a bench can drive the code from sources. maiden_bias adds the co-simulated trim search.
 .subckt maiden_bias_analog vdd vss clk vref rsense iout cmp_en cmp done_q done
 + code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7
++ range_q lna_join_q lna_on_q
 
 * Generator
 * vgnx is tied to vgn here, so that core_loop can break the loop between the two ports
@@ -12,13 +13,19 @@ xstartup vdd vss vgn vbp mb_startup
 * Trim, mirror and comparator
 xtrim vdd vss vbp vcp itrim code0 code1 code2 code3 code4 code5 code6 code7
 + codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 done doneb mb_trim
-xmirror vdd vss itrim done doneb rsense iout mb_mirror
+xmirror vdd vss itrim done doneb rsense iout lna_range lna_join lna_joinb lna_on lna_onb mb_mirror
 xcomparator vdd vss vbp vcp rsense vref clk_latch cmp_en cmp mb_comparator
 xclock_gate clk cmp_en vss vss vdd vdd clk_latch sky130_fd_sc_hd__and2_1
 
 * Trim drivers
 xdrive_done_b done_q vss vss vdd vdd doneb sky130_fd_sc_hd__inv_1
 xdrive_done doneb vss vss vdd vdd done sky130_fd_sc_hd__inv_1
+xdrive_range_b range_q vss vss vdd vdd rangeb sky130_fd_sc_hd__inv_1
+xdrive_range rangeb vss vss vdd vdd lna_range sky130_fd_sc_hd__inv_1
+xdrive_join_b lna_join_q vss vss vdd vdd lna_joinb sky130_fd_sc_hd__inv_1
+xdrive_join lna_joinb vss vss vdd vdd lna_join sky130_fd_sc_hd__inv_1
+xdrive_on_b lna_on_q vss vss vdd vdd lna_onb sky130_fd_sc_hd__inv_1
+xdrive_on lna_onb vss vss vdd vdd lna_on sky130_fd_sc_hd__inv_1
 xdrive_b0 code0_q vss vss vdd vdd codeb0 sky130_fd_sc_hd__inv_1
 xdrive_0 codeb0 vss vss vdd vdd code0 sky130_fd_sc_hd__inv_1
 xdrive_b1 code1_q vss vss vdd vdd codeb1 sky130_fd_sc_hd__inv_1
@@ -50,18 +57,19 @@ cwire_cmp_en cmp_en vss 20f
 cwire_cmp cmp vss 20f
 .ends maiden_bias_analog
 
-.subckt maiden_bias vdd vss clk wake vref rsense iout done code0 code1 code2 code3 code4 code5 code6 code7
+.subckt maiden_bias vdd vss clk wake range vref rsense iout done code0 code1 code2 code3 code4 code5 code6 code7
 xanalog vdd vss clk vref rsense iout cmp_en cmp done_q done
 + code0_q code1_q code2_q code3_q code4_q code5_q code6_q code7_q code0 code1 code2 code3 code4 code5 code6 code7
-+ maiden_bias_analog
++ range_q lna_join_q lna_on_q maiden_bias_analog
 
 * Trim search, co-simulated
 * The bridges stand for the input and output pins of the synthesised logic: 50 ps to sample a pin and
 * a 300 ps clock-to-output delay with 150 ps edges, close to sky130_fd_sc_hd flip-flops into one inverter.
-asar_pins [wake cmp clk] [wake_d cmp_d clk_d] sar_input
-asar [wake_d cmp_d clk_d] [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
-asar_outputs [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [cmp_en done_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q] sar_output
+asar_pins [wake cmp clk range] [wake_d cmp_d clk_d range_d] sar_input
+asar [wake_d cmp_d clk_d range_d]
++ [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d range_q_d lna_join_d lna_on_d] sar_logic
+asar_outputs [cmp_en_d done_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d range_q_d lna_join_d lna_on_d]
++ [cmp_en done_q code7_q code6_q code5_q code4_q code3_q code2_q code1_q code0_q range_q lna_join_q lna_on_q] sar_output
 .model sar_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model sar_logic d_cosim simulation="$ROOT/build/sar/mb_sar_cosim.so" delay=300p
 .model sar_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p

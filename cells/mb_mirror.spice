@@ -1,5 +1,6 @@
-* mb_mirror: output mirror, one copy steered to rsense during the search and to iout after it
-.subckt mb_mirror vdd vss itrim done doneb rsense iout
+* mb_mirror: output mirror, one copy steered to rsense during the search and to iout after it, and nine more
+* groups of that copy's fingers that join it at iout in the high range
+.subckt mb_mirror vdd vss itrim done doneb rsense iout lna_range lna_join lna_joinb lna_on lna_onb
 
 * NMOS input mirror, gain 4
 * lvt and W/L 2 keep itrim near 0.5 V for the trim array, and the small gate keeps itrim fast at 0.6 uA.
@@ -56,5 +57,50 @@ xnbiassource nbias pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=
 xkick1 kick pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkick2 nbias pbias kick vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, holds fold near 0.35 V
+
+* High range: nine groups of the output copy
+* Each group is its own instance with the copy's eight fingers, so each takes its own mismatch draw. The
+* calibrated copy above sits at their centroid in the layout, because a gradient multiplies its offset by nine.
+xlna1 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna2 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna3 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna4 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna5 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna6 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna7 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna8 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xlna9 lna_drain plna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=6.66 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+
+* High-range cascodes
+* Nine times the output cascode at nine times its current, so lna_drain sits where out_drain does. Both gates
+* stay on pbias_lna, and two source switches steer the groups' current: to vss through the twin until lna_on,
+* and to iout after it. Swapped this way, the twin's channel charge leaves the bias node as the output cascode's
+* arrives. A gate swapped from vdd onto the bias instead brings 4.5 pC, which lifted pbias from 0.56 to 1.7 V
+* at done and cut every copy off for about 0.5 us. The twin also takes the groups' off-state leakage in the low
+* range, which would otherwise reach iout.
+xlnacas iout pbias_lna lna_out vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=18 mult=18 $ to iout once lna_on
+xlnatwin vss pbias_lna lna_twin vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=18 mult=18 $ to vss while lna_on is low
+
+* High-range cascode bias
+* A copy of the pbias branch. On pbias itself the two 3.6 pF gates slowed the sense cascode's bias after each
+* trim step, and the 64-step trial residual rose from 0.145 to 0.226 step at tt.
+xpbias_lna pbias_lna pbias_lna vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xpbias
+xpbiassink_lna pbias_lna itrim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpbiassink, 0.5 uA
+
+* Join switch
+* The groups' 40 pF is parked on pgate during the settle wait and joined again at done. Its on-resistance
+* times 46 pF must stay under 100 ns at ss_cold, where the nfet carries it (0.6 mS at W 20, L 0.5; L 0.15 gives
+* half that). The pfet carries it at a high supply, where the nfet's source sits 1.3 V above its body. In the
+* low range the pfet holds vdd off pgate with its gate at vdd, and at L 0.35 it leaked 2 uA into pgate at
+* ff_hot, so it is long. Four fingers of 5 each.
+xjoin_n plna lna_join pgate vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+xjoin_p plna lna_joinb pgate vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
+xlna_off plna lna_range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ groups off in the low range
+
+* Source switches
+* Under the cascodes, so their drop of a few tens of mV at 90 uA comes off the groups' headroom alone. Off,
+* each has its gate at vdd and its source below it.
+xlna_on lna_out lna_onb lna_drain vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ on once lna_on
+xlna_park lna_twin lna_on lna_drain vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4 $ on while lna_on is low
 
 .ends

@@ -6,7 +6,9 @@ worked by hand from the kit's model cards. A second reading of the plan added on
 sense path. The first whole circuit was then reviewed by reading its netlists and the waveforms of its signoff
 run, which added five more cases. A second round, held once the specification was met, read the landed
 circuit, layout, model, logic and documents and the revision of the output mirror, and added the cases from
-``core_ramp`` on, each quoted with the figures measured then. Each case below failed the design as it then stood. The fix is what the design now does, and the
+``core_ramp`` on, each quoted with the figures measured then. A third round read the plan for the 100 uA range
+before it was built and ran the mirror with the nine groups alone. It added the three cases from the join
+switch's size on, and building the range added the cases after them. Each case below failed the design as it then stood. The fix is what the design now does, and the
 last column names the row or run that shows it. Rows named in the last column are rows of
 ``signoff/maiden_bias.toml``. Where such a row is not yet met, it is listed in ``signoff/pending`` with its
 figure.
@@ -221,3 +223,42 @@ figure.
        logic's from the flow.
      - ``mb_startup.area_um2`` (660 um2 with 31 segments and the capacitor) and ``mb_comparator.area_um2``
        (3774 um2), from ``signoff/mb_startup.toml`` and ``signoff/mb_comparator.toml``.
+   * - Join switch sized like the mirror's cascode-gate switches (W 1, L 0.5). At ss_cold its PMOS half is
+       nearly off and ``plna`` is still 107 mV above ``pgate`` when the join opens. After ``done`` the high-range
+       output needed 10.6 us to come within 2% (ready about 37.6 us after the crossing) in the review's run.
+     - Blocks the ready budget of the high range
+     - A pair of W 20 (four fingers of 5), nfet_01v8_lvt L 0.5 and pfet_01v8_lvt L 2, whose on-resistance with the
+       46 pF of the joined node stays under 100 ns at ss_cold (0.59 mS for the nfet there). The short lengths of the
+       plan leaked 1.95 uA into ``pgate`` at ff_hot in the low range (design note "Join switch leaking into pgate
+       in the low range").
+     - ``ready_lna_fast_ramp`` and ``ready_lna_slow_ramp`` at every corner, and ``mirror_steer_match`` at ff_hot.
+   * - The nine-group cascode gate switched alone from ``vdd`` onto ``pbias`` at ``done``. Its 3.6 pF lifts
+       ``pbias``, held by a 0.5 uA sink, and every copy cuts off.
+     - Eats the ready margin and hides the join's settling
+     - The plan's fix, a twin cascode to vss swapped with the output cascode on their gates, still brought 4.5 pC
+       from vdd: ``pbias`` rose from 0.56 to 1.70 V and the output was 2.1% of final 0.5 us after ``done`` in the
+       whole circuit at tt. Both nine-fold cascodes now keep their gates on a bias node, and two source switches
+       under them steer the groups' drain (design note "High-range cascodes swapped on their gates").
+     - ``lna_output_early`` (at least half the final output 0.5 us after ``done``) and ``ready_lna_fast_ramp``.
+   * - Low range at ff_hot with the nine groups present. 720 um of lvt held at Vgs 0 leak about 30 nA into
+       ``lna_drain``, and the off output cascode passes it to ``iout``, +0.31% against the sense current.
+     - Breaks low-range rows
+     - The twin path to vss is on whenever ``lna_on`` is low, so the leakage goes to vss, and the switch to the
+       output cascode is off with its gate at vdd and its source below it.
+     - ``mirror_steer_match`` at ff_hot with the groups present. ``iout_mismatch_3sigma_tight`` misses at
+       ff_hot on the new draw and is pending, and on the schematic mirror its samples do not move when the
+       high-range devices' mismatch is removed (design note "Tight mismatch band at ff_hot").
+   * - The two nine-fold cascode gates on ``pbias`` itself, five times the load that the 0.5 uA branch had, slowed
+       the sense cascode's bias after each trim step: the 64-step trial residual rose from 0.139 to 0.226 step at
+       tt.
+     - Near a row's limit
+     - The nine-fold cascodes take their gate from ``pbias_lna``, a copy of the ``pbias`` diode and sink (0.5 uA).
+     - ``trim_step_settling``, 0.145 step at tt on the schematic mirror.
+   * - The model's join was to be fitted from ``wake_fast_lna`` at tt, but there the search ends on code 127 or
+       128, where the parked groups already carry their final current, so the output after ``done`` has no step to
+       fit.
+     - Blocks a fit
+     - ``TAU_JOIN`` comes from a deck of the mirror alone that parks the groups, steps the input down by 20% and
+       joins them again, with gear integration (the trapezoidal rule rang between 60 and 120 uA there).
+     - ``model_startup`` prints ``fit_tau_join_ns``, and ``tests/test_model_fit.py`` checks the fit on
+       known waveforms.

@@ -18,8 +18,13 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -clock_fall -max 100 [get_ports cmp]
 set_input_delay {*}$outside -clock_fall -min 5 [get_ports cmp]
 
-set_output_delay {*}$outside -max 10 [get_ports {code[*] done cmp_en}]
-set_output_delay {*}$outside -min 0 [get_ports {code[*] done cmp_en}]
+# range is set before wake and read only at the load of 128, at least two edges later, so it gets the same
+# budget as cmp from the rising edge.
+set_input_delay {*}$outside -max 100 [get_ports range]
+set_input_delay {*}$outside -min 5 [get_ports range]
+
+set_output_delay {*}$outside -max 10 [get_ports {code[*] done cmp_en range_q lna_join lna_on}]
+set_output_delay {*}$outside -min 0 [get_ports {code[*] done cmp_en range_q lna_join lna_on}]
 
 # wake is asynchronous and only clears the two-stage synchroniser, which takes care of its release. We keep
 # a bound on the wire to both stages and drop the hold (removal) check, which has no meaning for it.

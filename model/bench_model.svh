@@ -6,11 +6,12 @@
   real  rsense, iout;
   logic clk = 1'b0;
   logic wake = 1'b0;
+  logic range = 1'b0;
   logic done;
   logic [7:0] code;
 
   maiden_bias_model #(.WAIT_CYCLES(WAIT_CYCLES)) dut (
-      .vdd(vdd), .clk(clk), .wake(wake), .vref(vref),
+      .vdd(vdd), .clk(clk), .wake(wake), .range(range), .vref(vref),
       .rsense(rsense), .iout(iout), .done(done), .code(code)
   );
 

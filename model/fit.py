@@ -41,6 +41,15 @@ OUTPUT_LOW = (35e-6, 40e-6)
 # The side that is steered off must carry less than this fraction of the copy, and the two sides' gains must
 # agree within it, for one gain to stand for both
 STEER_TOLERANCE = 0.005
+# Join run: the copy's current with the groups joined (parked) and after the input's 20% step down, both with
+# done low, and the output once the groups have joined again at JOIN_AT
+JOIN_PARKED = (6e-6, 10e-6)
+JOIN_COPY = (16e-6, 20e-6)
+JOIN_AT = 20e-6
+JOIN_FINAL = (27e-6, 30e-6)
+# The input step must show on the copy, and the nine groups must reach iout
+JOIN_STEP_LEAST = 0.05
+JOIN_GAIN_LEAST = 5
 SENSE_RESISTOR = 60e3
 SENSE_CAPACITOR = 3e-12
 
@@ -227,6 +236,24 @@ def startup_error_pct(model_us, transistor_us):
     if not transistor_us > 0:
         raise BadWaveform(f"the transistors' start-up time {transistor_us!r} is not positive")
     return 100 * (model_us - transistor_us) / transistor_us
+
+
+def fit_join(columns):
+    """Time constant of the join in the high range: the output starts from the copy plus the groups at their
+    parked level and settles to ten times the copy. TAU_JOIN is the time it takes to pass 63% of that step."""
+    time = column(columns, "time")
+    sense, output = column(columns, "i(vsense)"), column(columns, "i(vout)")
+    parked, copy = average(time, sense, *JOIN_PARKED), average(time, sense, *JOIN_COPY)
+    final = average(time, output, *JOIN_FINAL)
+    if min(copy, parked) <= 0 or abs(copy / parked - 1) < JOIN_STEP_LEAST:
+        raise BadWaveform("the copy does not follow the input step")
+    if final < JOIN_GAIN_LEAST * copy:
+        raise BadWaveform(f"the output reaches only {final / copy:.3g} times the copy after the join")
+    start = copy + (final - copy) * parked / copy
+    passed = step_time(time, output, start, final, 1 - math.exp(-1), JOIN_AT)
+    if passed is None or passed >= JOIN_FINAL[0]:
+        raise BadWaveform("the output never settled after the join")
+    return {"TAU_JOIN": passed - JOIN_AT}
 
 
 def defparams(parameters, instance):

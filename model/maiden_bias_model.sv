@@ -30,8 +30,9 @@ module maiden_bias_model #(
     parameter real COPY_GAIN       = 3.991,      // copy current over the trim current, at I_MIRROR_FIT
     parameter real I_MIRROR_FIT    = 2.5e-6,     // A, trim current of a calibrated output
     parameter real MIRROR_EXPONENT = 1.0025,     // power law of the copy's current about I_MIRROR_FIT, 1 for a ratio
-    parameter real TAU_MIRROR      = 7.473e-8,   // s
-    parameter real C_SENSE_CHIP    = 2.382e-13,  // F, mirror, comparator input and wiring on rsense
+    parameter real TAU_MIRROR      = 7.741e-8,   // s
+    parameter real TAU_JOIN        = 3.390e-7,   // s, the joined gate nodes plna and pgate in the high range
+    parameter real C_SENSE_CHIP    = 2.257e-13,  // F, mirror, comparator input and wiring on rsense
 
     // Comparator
     parameter real OFFSET          = -3.125e-5,  // V, sense minus vref at which the decision turns high
@@ -40,11 +41,13 @@ module maiden_bias_model #(
     parameter real R_SENSE         = 60e3,       // Ohm, precision resistor on rsense
     parameter real C_SENSE         = 3e-12,      // F, pad, lead and resistor on rsense
     parameter real STEP_NS         = 5.0,
-    parameter int unsigned WAIT_CYCLES = 5
+    parameter int unsigned WAIT_CYCLES = 5,
+    parameter int unsigned LNA_GROUPS  = 9       // output groups that join the copy in the high range
 ) (
     input  real        vdd,
     input  logic       clk,
     input  logic       wake,
+    input  logic       range,      // 0 for 10 uA, 1 for 100 uA
     input  real        vref,
     output real        rsense,     // V, sense node
     output real        iout,       // A, sourced into the load
@@ -60,6 +63,7 @@ module maiden_bias_model #(
   // States
   logic cmp = 1'b0;
   logic cmp_en;
+  logic range_q, lna_join, lna_on;
   logic live = 1'b0;
   real  t_fire = 0.0;
   real  v_start = 0.0;
@@ -68,6 +72,7 @@ module maiden_bias_model #(
   real  i_core = 0.0;
   real  i_trim = 0.0;
   real  i_copy = 0.0;
+  real  i_lna = 0.0;
   real  i_sense = 0.0;
 
   initial begin
@@ -116,7 +121,11 @@ module maiden_bias_model #(
     i_trim    = i_core * TRIM_GAIN * (real'(code) + (done ? HALF_UNIT : 0.0)) / 128.0;
     copy      = i_trim > 0.0 ? I_MIRROR_FIT * (i_trim / I_MIRROR_FIT) ** MIRROR_EXPONENT : 0.0;
     i_copy    = settle(i_copy, COPY_GAIN * copy, TAU_MIRROR, dt);
-    iout      = done ? i_copy : 0.0;
+
+    // High range: i_lna follows LNA_GROUPS x i_copy with TAU_JOIN while lna_join is high and holds while it is
+    // low, so the groups wait at their code 128 level through the search. iout takes them once lna_on is high.
+    if (lna_join) i_lna = settle(i_lna, LNA_GROUPS * i_copy, TAU_JOIN, dt);
+    iout      = done ? i_copy + (lna_on ? i_lna : 0.0) : 0.0;
     i_sense   = done ? 0.0 : i_copy;
     sense_tau = R_SENSE * (c_sense + C_SENSE_CHIP);
     rsense    = settle(rsense, i_sense * R_SENSE, sense_tau, dt);
@@ -127,12 +136,16 @@ module maiden_bias_model #(
     if (cmp_en) cmp <= (rsense - vref) > offset;
 
   mb_sar #(.WAIT_CYCLES(WAIT_CYCLES)) sar (
-      .clk   (clk),
-      .wake  (wake),
-      .cmp   (cmp),
-      .code  (code),
-      .done  (done),
-      .cmp_en(cmp_en)
+      .clk     (clk),
+      .wake    (wake),
+      .cmp     (cmp),
+      .range   (range),
+      .code    (code),
+      .done    (done),
+      .cmp_en  (cmp_en),
+      .range_q (range_q),
+      .lna_join(lna_join),
+      .lna_on  (lna_on)
   );
 
 endmodule

@@ -79,6 +79,10 @@ def fit_blocks(folder, vdd):
              {"i_trim": fit.MIRROR_CURRENT})
     parameters.update(fit.fit_mirror(read_waveforms(folder / "mirror.txt"), fit.MIRROR_CURRENT))
 
+    simulate(folder, "join", "Mirror in the high range for the model fit", flatten(decks / "join.spice"),
+             {"i_trim": fit.MIRROR_CURRENT})
+    parameters.update(fit.fit_join(read_waveforms(folder / "join.txt")))
+
     log = simulate(folder, "comparator", "Comparator block for the model fit",
                    flatten(ROOT / "benches" / "comparator_offset_parts.spice"))
     parameters.update(fit.read_offset(log))
@@ -93,7 +97,7 @@ def main():
     # The model, then the whole circuit on the same ramp as the reference
     model = run_model(folder, parameters, vdd)
     simulate(folder, "reference", "Whole circuit on the 20 ns ramp, reference for the model",
-             ".param ramp=20n\n" + flatten(ROOT / "benches" / "wake_run.spice"))
+             ".param ramp=20n range_level=0\n" + flatten(ROOT / "benches" / "wake_run.spice"))
     transistors = wake_figures(read_waveforms(folder / "wake.txt"))
 
     figures = {
@@ -120,6 +124,7 @@ def main():
         "fit_copy_gain": parameters["COPY_GAIN"],
         "fit_mirror_exponent": parameters["MIRROR_EXPONENT"],
         "fit_tau_mirror_ns": parameters["TAU_MIRROR"] * 1e9,
+        "fit_tau_join_ns": parameters["TAU_JOIN"] * 1e9,
         "fit_c_sense_chip_pf": parameters["C_SENSE_CHIP"] * 1e12,
         "fit_offset_mv": parameters["OFFSET"] * 1e3,
     }

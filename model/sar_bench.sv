@@ -18,12 +18,17 @@ module sar_bench;
 
   // cmp_en rises with the load of 128 and falls with done
   localparam int ENABLE_EDGE = 3;
+  // In the high range lna_join falls when the bit 6 trial starts, after the settle wait
+  localparam int JOIN_OFF_EDGE = ENABLE_EDGE + WAIT_CYCLES + 1;
+  // iout in the high range against ten times the low range's, once the join has had 10 TAU_JOIN
+  localparam real RANGE_TOLERANCE = 1e-3;
 
   `include "bench_model.svh"
 
   // Results
   int failures = 0;
   int searches = 0;
+  int last_code, last_done_edge;
 
   task automatic fail(input string scenario, input string message);
     failures++;
@@ -95,6 +100,26 @@ module sar_bench;
         follow_misses++;
       end
     end
+
+  // range_q, lna_join and lna_on on every edge of a search, against the range that the wake sampled. They stay
+  // low through a search in the low range.
+  bit    sampled_range = 1'b0;
+  int    range_misses = 0;
+  string range_first;
+
+  task automatic check_range_outputs(input int cycle);
+    logic       loaded, finished;
+    logic [2:0] expected, seen;
+    loaded   = sampled_range && cycle >= ENABLE_EDGE;
+    finished = sampled_range && cycle >= DONE_EDGE;
+    expected = {loaded, loaded && cycle < JOIN_OFF_EDGE || finished, finished};
+    seen     = {dut.range_q, dut.lna_join, dut.lna_on};
+    if (seen !== expected) begin
+      if (range_misses == 0)
+        range_first = $sformatf("%b on edge %0d where %b was expected", seen, cycle, expected);
+      range_misses++;
+    end
+  endtask
 
   // Trim arithmetic from the model's own equations
   function automatic real mirror_copy(input real trim);
@@ -225,6 +250,7 @@ module sar_bench;
     enable_rises = 0;
     enable_falls = 0;
     follow_misses = 0;
+    range_misses = 0;
     sampling = 1'b1;
     searches++;
 
@@ -235,6 +261,7 @@ module sar_bench;
       @(posedge clk);
       #1;
       cycle = edges - wake_edge;
+      check_range_outputs(cycle);
       if (dut.cmp_en && enable_on < 0) enable_on = cycle;
       if (!dut.cmp_en && enable_on >= 0 && enable_off < 0) enable_off = cycle;
       if (done && done_edge < 0) begin
@@ -263,6 +290,9 @@ module sar_bench;
     if (following && follow_misses > 0)
       fail(scenario, $sformatf("iout expected within 1%% of the trial code at each decision, %0d misses, first %s",
                                follow_misses, follow_first));
+    if (range_misses > 0)
+      fail(scenario, $sformatf("{range_q, lna_join, lna_on} wrong on %0d edges in range %0d, first %s", range_misses,
+                               sampled_range, range_first));
 
     // Ready: done, and iout within 2% of its value at the end of the window
     final_iout   = sample_iout[sample_count - 1];
@@ -276,6 +306,19 @@ module sar_bench;
 
     $display("%-28s code %3d (expected %3d), done on edge %0d, ready %.3f us, iout %.4f uA", scenario, code,
              expected, done_edge, ready_us, final_iout * 1e6);
+    last_code      = code;
+    last_done_edge = done_edge;
+  endtask
+
+  // iout once the nine groups have had 10 TAU_JOIN since done, against ten times a search in the low range
+  task automatic check_high_iout(input string scenario, input real low_iout);
+    real ratio;
+    while ($realtime < done_time + 10.0 * dut.TAU_JOIN * 1e9) @(posedge clk);
+    #1;
+    ratio = iout / low_iout;
+    if (magnitude(ratio - (1.0 + dut.LNA_GROUPS)) > RANGE_TOLERANCE * (1.0 + dut.LNA_GROUPS))
+      fail(scenario, $sformatf("iout expected %0d times %.4f uA within %.1f%%, seen %.4f uA", 1 + dut.LNA_GROUPS,
+                               low_iout * 1e6, 100.0 * RANGE_TOLERANCE, iout * 1e6));
   endtask
 
   // A fresh wake on a supply ramp, with the core current, offset and sense capacitance given
@@ -298,10 +341,12 @@ module sar_bench;
   int spread[18] = '{0, 1, 2, 3, 7, 31, 63, 64, 100, 127, 128, 129, 170, 191, 200, 253, 254, 255};
   int offset_codes[4] = '{1, 64, 128, 255};
   int settle_codes[4] = '{1, 127, 128, 254};
+  // One code on each side of the level at which the nine groups wait through the search
+  int range_codes[2] = '{64, 170};
 
   initial begin : scenarios
-    real offset, c_default, c_max, core, wake_time, reference;
-    int  expected, first_code;
+    real offset, c_default, c_max, core, wake_time, reference, low_iout, high_iout;
+    int  expected, first_code, low_code, low_done_edge;
 
     offset    = dut.OFFSET;
     c_default = dut.C_SENSE;
@@ -368,6 +413,76 @@ module sar_bench;
     wake_up(wake_time);
     check_search("second wake", first_code, wake_time);
     following = 1'b0;
+
+    // 6. The high range against the same search in the low range
+    foreach (range_codes[index]) begin
+      range = 1'b0;
+      sampled_range = 1'b0;
+      fresh_search($sformatf("range low k %0d", range_codes[index]), core_between(range_codes[index], offset), offset,
+                   c_default, range_codes[index]);
+      low_code      = last_code;
+      low_done_edge = last_done_edge;
+      low_iout      = iout;
+
+      range = 1'b1;
+      sampled_range = 1'b1;
+      fresh_search($sformatf("range high k %0d", range_codes[index]), core_between(range_codes[index], offset), offset,
+                   c_default, range_codes[index]);
+      if (last_code != low_code || last_done_edge != low_done_edge)
+        fail("range high", $sformatf("code %0d and done on edge %0d expected as in the low range, seen %0d and %0d",
+                                     low_code, low_done_edge, last_code, last_done_edge));
+      check_high_iout($sformatf("range high k %0d", range_codes[index]), low_iout);
+    end
+
+    // 7. range raised during a search, and still high when done rises: the search stays in the low range
+    range = 1'b0;
+    sampled_range = 1'b0;
+    power_down();
+    core = core_between(100, offset);
+    dut.i_core_set = core;
+    dut.offset     = offset;
+    expected = expected_code(core, offset, c_default);
+    power_up(reference);
+    fork
+      check_search("range raised in the search", expected, reference);
+      begin
+        repeat (DONE_EDGE - 12) @(posedge clk);
+        #250;
+        range = 1'b1;
+      end
+    join
+    low_iout = iout;
+
+    // 8. The next wake takes the high range
+    wake = 1'b0;
+    repeat (3) @(posedge clk);
+    sampled_range = 1'b1;
+    wake_up(wake_time);
+    check_search("wake after range rose", expected, wake_time);
+    check_high_iout("wake after range rose", low_iout);
+
+    // 9. range lowered while done is high: ignored until wake falls, which clears the range outputs
+    range = 1'b0;
+    high_iout = iout;
+    repeat (5) @(posedge clk);
+    #1;
+    if ({dut.range_q, dut.lna_join, dut.lna_on} !== 3'b111 || done !== 1'b1 || code !== 8'(expected)
+        || magnitude(iout - high_iout) > RANGE_TOLERANCE * high_iout)
+      fail("range lowered after done", $sformatf({"{range_q, lna_join, lna_on} 111, done 1, code %0d and iout %.4f uA ",
+                                                  "expected, seen %b, %b, %0d and %.4f uA"}, expected, high_iout * 1e6,
+                                                 {dut.range_q, dut.lna_join, dut.lna_on}, done, code, iout * 1e6));
+    wake = 1'b0;
+    #0.001;
+    if ({dut.range_q, dut.lna_join, dut.lna_on} !== 3'b000)
+      fail("range lowered, wake low", $sformatf("{range_q, lna_join, lna_on} 000 expected at once, seen %b",
+                                                {dut.range_q, dut.lna_join, dut.lna_on}));
+    repeat (3) @(posedge clk);
+    sampled_range = 1'b0;
+    wake_up(wake_time);
+    check_search("wake after range fell", expected, wake_time);
+    if (magnitude(iout - low_iout) > RANGE_TOLERANCE * low_iout)
+      fail("wake after range fell", $sformatf("iout expected %.4f uA as in the low range, seen %.4f uA", low_iout * 1e6,
+                                              iout * 1e6));
 
     $display("%0d searches in %0d clock cycles", searches, edges);
     $display("failures = %0d", failures);

@@ -4,6 +4,9 @@
 // Every trial below the first but the last gets two clock cycles, because the sense node needs them to
 // settle after a step.
 // wake low clears everything at once, so a wake that falls during the search returns the code to 0.
+// range is sampled with the load of 128 and holds until the next wake. In the high range lna_join connects the
+// output's nine extra groups to the copy's gate for the settle wait, parks them through the search and
+// connects them again with done, when lna_on switches them to the output.
 
 `timescale 1ns / 1ps
 
@@ -14,9 +17,13 @@ module mb_sar #(
     input  logic       clk,
     input  logic       wake,
     input  logic       cmp,
+    input  logic       range,
     output logic [7:0] code,
     output logic       done,
-    output logic       cmp_en
+    output logic       cmp_en,
+    output logic       range_q,
+    output logic       lna_join,
+    output logic       lna_on
 );
 
   localparam int unsigned HOLD_WIDTH = $clog2((WAIT_CYCLES + 1 > 2 ? WAIT_CYCLES + 1 : 2) + 1);
@@ -51,6 +58,9 @@ module mb_sar #(
       running   <= 1'b0;
       bit_index <= 3'd7;
       hold      <= '0;
+      range_q   <= 1'b0;
+      lna_join  <= 1'b0;
+      lna_on    <= 1'b0;
     end else if (!running && !done) begin
       // The first trial doubles as the core settle wait
       code      <= 8'b1000_0000;
@@ -58,6 +68,8 @@ module mb_sar #(
       running   <= 1'b1;
       bit_index <= 3'd7;
       hold      <= HOLD_WIDTH'(WAIT_CYCLES + 1);
+      range_q   <= range;
+      lna_join  <= range;
     end else if (running) begin
       if (hold > HOLD_WIDTH'(1)) begin
         hold <= hold - HOLD_WIDTH'(1);
@@ -68,11 +80,14 @@ module mb_sar #(
           done    <= 1'b1;
           cmp_en  <= 1'b0;
           running <= 1'b0;
+          lna_join <= range_q;
+          lna_on   <= range_q;
         end else begin
           code[bit_index]        <= code[bit_index] & ~cmp;
           code[bit_index - 3'd1] <= 1'b1;
           bit_index              <= bit_index - 3'd1;
           hold                   <= trial_cycles(bit_index - 3'd1);
+          lna_join               <= 1'b0;
         end
       end
     end

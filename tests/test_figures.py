@@ -50,6 +50,13 @@ def test_current_supply_and_code(tmp_path):
     assert result["code"] == 0b1011_0010
 
 
+@pytest.mark.parametrize("tau", [0.5e-6, 0.2e-6])
+def test_early_fraction_half_a_microsecond_after_done(tmp_path, tau):
+    # done's step is read halfway between its two samples, 5 ns before done_at
+    result = wake(tmp_path, done_at=25e-6, settle_start=25e-6, tau=tau)
+    assert result["early_fraction"] == pytest.approx(1 - math.exp(-(0.5e-6 - 5e-9) / tau), abs=1e-3)
+
+
 def test_core_start_of_a_known_time_constant(tmp_path):
     result = wake(tmp_path, done_at=25e-6, settle_start=24e-6, tau=0.2e-6)
     assert result["core_start_us"] == pytest.approx(2 * math.log(500), abs=0.02)
@@ -591,3 +598,21 @@ def test_supply_step_without_its_step_times_fails(tmp_path):
     rows = [row[:3] + row[4:] for row in supply_rows((0.2e-6, 0.2e-6))]
     with pytest.raises(figures.BadWaveform, match="step_down_s"):
         figures.supply_step_figures(figures.read_waveforms(write(tmp_path / "supply_step.txt", names, rows)))
+
+
+@pytest.mark.parametrize("sense, output, expected", [(10e-6, 100.1e-6, 0.1), (10.01e-6, 100e-6, -0.0999)])
+def test_ratio_error_against_ten_copies_keeps_its_sign(tmp_path, sense, output, expected):
+    path = steer_file(tmp_path, sense, output)
+    result = figures.ratio_figures(figures.read_waveforms(path))
+    assert result["ratio_err_pct"] == pytest.approx(expected, abs=1e-3)
+    assert result["iout_ua"] == pytest.approx(output * 1e6, rel=1e-6)
+
+
+def test_ratio_to_a_dead_output_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no current"):
+        figures.ratio_figures(figures.read_waveforms(steer_file(tmp_path, 10e-6, 0.0)))
+
+
+def test_ratio_without_a_window_before_done_fails(tmp_path):
+    with pytest.raises(figures.BadWaveform, match="no window"):
+        figures.ratio_figures(figures.read_waveforms(steer_file(tmp_path, 10e-6, 100e-6, done_at=1e-6)))

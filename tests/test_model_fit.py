@@ -192,6 +192,39 @@ def test_mirror_fit_rejects_a_missing_waveform():
         fit.fit_mirror(columns, 2.5e-6)
 
 
+def join_columns(tau=0.3e-6, copy=8e-6, parked=10e-6, groups=9):
+    """The join run: the copy at parked until the 20% step at 12 us, then at copy; at 20 us the output starts from
+    the copy plus the groups at their parked level and settles to (groups + 1) copies with tau."""
+    time = grid(30e-6, 5e-9)
+    sense = [parked if t < 12e-6 else copy if t < 20e-6 else 0.0 for t in time]
+    start, final = copy + groups * parked, (groups + 1) * copy
+    output = [0.0 if t < 20e-6 else final + (start - final) * math.exp(-(t - 20e-6) / tau) for t in time]
+    return {"time": time, "i(vsense)": sense, "i(vout)": output}
+
+
+@pytest.mark.parametrize("tau", [0.3e-6, 0.12e-6])
+def test_join_fit_known_answer(tau):
+    assert fit.fit_join(join_columns(tau=tau))["TAU_JOIN"] == pytest.approx(tau, rel=0.03)
+
+
+def test_join_fit_reads_the_step_from_either_side():
+    assert fit.fit_join(join_columns(copy=12e-6, parked=10e-6))["TAU_JOIN"] == pytest.approx(0.3e-6, rel=0.03)
+
+
+def test_join_fit_rejects_groups_that_never_reach_iout():
+    columns = join_columns()
+    columns["i(vout)"] = [value / 10 for value in columns["i(vout)"]]
+    with pytest.raises(BadWaveform):
+        fit.fit_join(columns)
+
+
+def test_join_fit_rejects_a_missing_waveform():
+    columns = join_columns()
+    del columns["i(vsense)"]
+    with pytest.raises(BadWaveform):
+        fit.fit_join(columns)
+
+
 @pytest.mark.parametrize("text, volts", [("offset_mv = 1.25\n", 1.25e-3), ("offset_mv = -0.5\n", -0.5e-3)])
 def test_offset_read_with_its_sign(tmp_path, text, volts):
     log = tmp_path / "comparator.log"

@@ -155,3 +155,16 @@ def test_an_empty_netlists_folder_fails(tmp_path):
     netlists(tmp_path, [])
     with pytest.raises(records.BadRecord, match="no netlist"):
         records.netlists_of(tmp_path)
+
+
+def test_high_range_record_reads_its_own_bench_and_limits(tmp_path, capsys):
+    sample(tmp_path, "tt", 1, "iout_ua = 10.0\ncode = 128\n")
+    for number, current in enumerate([99.0, 101.0], start=1):
+        sample(tmp_path, "tt", number, f"iout_ua = {current}\ncode = 128\n", bench="wake_fast_lna")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "mb_mirror.spice").write_text("")
+    log = tmp_path / "run.log"
+    log.write_text("")
+    assert records.main(["mismatch", str(tmp_path), str(log), "--command", "x", "--high-range"]) == 0
+    text = capsys.readouterr().out
+    assert "96 to 104 uA" in text and "| tt | 2 | 100.0000 |" in text

@@ -26,6 +26,9 @@ OUTPUT_ROW = "iout_trimmed"
 CODE_GLITCH = 20e-9
 # The start-up peaks reach 20 times the trimmed current, so the current axis is cut at this multiple of it.
 CURRENT_AXIS = 2.0
+# Join plot: the output from 0.5 us before done to 3 us after it
+JOIN_BEFORE = 0.5e-6
+JOIN_AFTER = 3e-6
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -229,6 +232,32 @@ def plot_wake_corners(folder, to):
            f"wake_fast, signoff sim, {corners}, {netlist_words(found)}", to / "wake_corners.png")
 
 
+def plot_join(folder, to):
+    """The 100 uA range around done: the nine groups join the calibrated copy at iout."""
+    found = runs(folder, "wake_fast_lna")
+    figure, (current_ax,) = new_figure(1)
+    for run in found:
+        path = run / "wake.txt"
+        columns = read_columns(path, "time")
+        time = columns["time"]
+        done_volts = column(columns, "v(done)", path)
+        level = column(columns, "vlogic_v", path)[0] / 2
+        done = next((t for t, value in zip(time, done_volts) if value > level), None)
+        if done is None:
+            raise BadInput(f"{path}: done never rose")
+        output = column(columns, "i(vout)", path)
+        kept = [index for index, t in enumerate(time) if done - JOIN_BEFORE <= t <= done + JOIN_AFTER]
+        current_ax.plot([(time[index] - done) * 1e6 for index in kept], [output[index] * 1e6 for index in kept],
+                        color=CORNER_COLOURS.get(run.name), linewidth=0.8, label=run.name)
+    current_ax.set_ylim(bottom=0)
+    current_ax.set_ylabel("iout (uA), switching spike at done cut", fontsize=7.5)
+    current_ax.set_xlabel("time after done (us)", fontsize=7.5)
+    current_ax.legend(fontsize=6, loc="lower right", handlelength=1.2, borderpad=0.3)
+    corners = "/".join(run.name for run in found)
+    finish(figure, [current_ax], "Output current as the nine groups join at done, range high, 20 ns ramp",
+           f"wake_fast_lna, signoff sim, {corners}, {netlist_words(found)}", to / "join.png")
+
+
 def plot_iout_vs_supply(folder, to):
     values = read_values(folder)
     points = swept(runs(folder, "wake_fast"), "vdd")
@@ -410,12 +439,14 @@ def main(argv=None):
     parser.add_argument("--transfer", default="build/model/trim_transfer.txt", help="trim transfer of the model")
     parser.add_argument("--drift", help="folder of drift runs, one --out folder for each corner (optional)")
     parser.add_argument("--ripple", help="folder of ripple runs, one --out folder for each corner (optional)")
+    parser.add_argument("--wake-lna", default="build/datasheet/wake_lna", help="--out folder of wake_fast_lna at the corners")
     parser.add_argument("--to", default="doc/plots", help="folder for the PNG files")
     args = parser.parse_args(argv)
     to = Path(args.to)
     to.mkdir(parents=True, exist_ok=True)
     try:
         plot_wake_corners(args.wake, to)
+        plot_join(args.wake_lna, to)
         plot_iout_vs_supply(args.supply, to)
         plot_iout_vs_temperature(args.temp, to)
         plot_compliance(args.compliance, to)

@@ -100,6 +100,16 @@ def table(run):
     mismatch("Comparator offset (mV)", "comparator_offset", "offset_mv", 2, f"comparator_offset, {both}")
     nominal("Comparator decision time, 1.2 mV overdrive (ns)", "comparator_decision", "decide_max_ns", 1,
             f"comparator_decision, {both}")
+    nominal("Output current after calibration, range high, 20 ns ramp (uA)", "wake_fast_lna", "iout_ua", 2,
+            f"wake_fast_lna, {both}")
+    nominal("Output current after calibration, range high, 20 us ramp (uA)", "wake_slow_lna", "iout_ua", 2,
+            f"wake_slow_lna, {both}")
+    nominal("Crossing to ready, range high, 20 ns ramp (us)", "wake_fast_lna", "t_ready_us", 2, f"wake_fast_lna, {both}")
+    nominal("Output 0.5 us after done over its final value, range high", "wake_fast_lna", "early_fraction", 3,
+            f"wake_fast_lna, {both}")
+    nominal("Supply current after calibration, range high (uA)", "wake_fast_lna", "idd_ua", 1, f"wake_fast_lna, {both}")
+    mismatch("High-range output against ten times the calibrated copy, mirror alone, under mismatch (%)", "mirror_ratio",
+             "ratio_err_pct", 3, f"mirror_ratio, {both}")
     nominal("Model start-up time (us)", "model_startup", "model_start_us", 2, "model_startup, model")
     nominal("Model start-up time against the transistors (%)", "model_startup", "startup_err_pct", 2,
             "model_startup, model against wake on the 20 ns ramp")

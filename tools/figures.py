@@ -11,6 +11,9 @@ SETTLE_BAND = 0.02
 CORE_BAND = 0.002
 CORE_HOLD = 0.02
 FINAL_WINDOW = 2e-6
+# Wake benches: the output this long after done, as a fraction of its final value, shows the high range joining
+# without a dead time
+EARLY_AFTER = 0.5e-6
 LINE_WINDOWS = {"1.8": (30e-6, 31.5e-6), "1.62": (37e-6, 38.5e-6), "1.98": (44e-6, 45.5e-6)}
 # Trim step bench: codes 128, 64, 128, 192, each change on a rising clock edge; the comparator
 # decides on the second falling edge after it.
@@ -36,6 +39,8 @@ FOLD_AT = 19.5e-6
 # Steering bench: the rsense current over the 2 us before done, the iout current over the last 2 us of the run
 STEER_WINDOW = 2e-6
 STEER_GUARD = 0.1e-6
+# High-range ratio bench: the same windows, and the calibrated copy with nine groups beside it
+RATIO = 10
 # Trim transfer bench: codes 128, 64 and 255 in turn, each read over 2 us that end 0.1 us before the next
 TRANSFER_WINDOW = 2e-6
 TRANSFER_GUARD = 0.1e-6
@@ -186,6 +191,7 @@ def wake_figures(columns):
         "t_done_us": (done - crossing) * 1e6,
         "idd_ua": supply * 1e6,
         "code": code_at(columns, end, level),
+        "early_fraction": interpolate(time, output, done + EARLY_AFTER) / final,
         "core_start_us": (started - crossing) * 1e6,
         "core_ua": core_final * 1e6,
     }
@@ -318,8 +324,9 @@ def fold_figures(columns):
     }
 
 
-def steer_figures(columns):
-    """Steering bench: the copy's current out of rsense before done against its current out of iout after."""
+def steered_currents(columns):
+    """The copy's current out of rsense over STEER_WINDOW before done, and the current out of iout over the last
+    STEER_WINDOW of the run."""
     time = column(columns, "time")
     done = column(columns, "done_s")[0]
     if done - STEER_WINDOW - STEER_GUARD < time[0] or done + STEER_WINDOW > time[-1]:
@@ -328,8 +335,25 @@ def steer_figures(columns):
     output = average(time, column(columns, "i(vout)"), time[-1] - STEER_WINDOW, time[-1])
     if sense <= 0 or output <= 0:
         raise BadWaveform("an output carries no current while steered to")
+    return sense, output
+
+
+def steer_figures(columns):
+    """Steering bench: the copy's current out of rsense before done against its current out of iout after."""
+    sense, output = steered_currents(columns)
     return {
         "steer_err_pct": 100 * (output / sense - 1),
+        "isense_ua": sense * 1e6,
+        "iout_ua": output * 1e6,
+    }
+
+
+def ratio_figures(columns):
+    """High-range ratio bench: iout with the nine groups joined against RATIO times the calibrated copy's current
+    out of rsense before done."""
+    sense, output = steered_currents(columns)
+    return {
+        "ratio_err_pct": 100 * (output / (RATIO * sense) - 1),
         "isense_ua": sense * 1e6,
         "iout_ua": output * 1e6,
     }
@@ -434,14 +458,14 @@ def supply_step_figures(columns):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "transfer", "major", "ramp", "block", "startup",
+    parser.add_argument("bench", choices=["wake", "line", "step", "kick", "decision", "fold", "steer", "ratio", "transfer", "major", "ramp", "block", "startup",
                                           "supply_step"])
     parser.add_argument("file", nargs="?", help="the wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     file = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
     try:
         measure = {"wake": wake_figures, "line": line_figures, "step": step_figures, "kick": kick_figures, "decision": decision_figures,
-                   "fold": fold_figures, "steer": steer_figures, "transfer": transfer_figures, "major": major_figures, "ramp": ramp_figures, "block": block_figures,
+                   "fold": fold_figures, "steer": steer_figures, "ratio": ratio_figures, "transfer": transfer_figures, "major": major_figures, "ramp": ramp_figures, "block": block_figures,
                    "startup": startup_figures, "supply_step": supply_step_figures}[args.bench]
         figures = measure(read_waveforms(file))
     except BadWaveform as error:

@@ -10,7 +10,8 @@ rdone_q done_source done_q 200
 xdrive_done_b done_q 0 0 vdd vdd doneb sky130_fd_sc_hd__inv_1
 xdrive_done doneb 0 0 vdd vdd done sky130_fd_sc_hd__inv_1
 
-xmirror vdd 0 itrim done doneb rsense iout mb_mirror
+* Low range
+xmirror vdd 0 itrim done doneb rsense iout 0 0 vdd 0 vdd mb_mirror
 rsense rsense 0 60k
 csense rsense 0 3p
 vout iout 0 0.6

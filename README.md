@@ -7,20 +7,23 @@ the search the copy's current is steered into an outside 60 kOhm precision resis
 StrongARM comparator checks it against 0.6 V, and a SAR trim search in SystemVerilog finds the code at every wake.
 When the search is done the same copy is steered to the output and holds that code until the next wake, so the
 comparator judges the very device that drives the load, and the trim follows process, resistor spread and the
-temperature of the moment.
+temperature of the moment. With `range` high at the wake, nine more groups of the copy's fingers join it at the
+output once the search is done, so the receiver's LNA gets 100 uA as a matched ratio of ten around the calibrated
+copy.
 
 ```
              vdd
               |
    +----------+-----------+---------------------------+
    |          |           |                           |
- mb_startup  mb_core ---vbp,vcp---> mb_trim ---itrim---> mb_mirror --(done high)--> iout (10 uA, held at 0.6 V)
-   st node    beta multiplier        8 bits + half step     |  one copy, two steered cascodes
-   |  ^        res_high_po, K = 4     ^ code, done          +--(done low)--> rsense ---60k (bench)--- vss
-   |  +--vgn--+                       |                                      |
-   +--inject vbp                      |                          mb_comparator <--- vref 0.6 V (bench)
+ mb_startup  mb_core ---vbp,vcp---> mb_trim ---itrim---> mb_mirror --(done high)--> iout (10 uA, or 100 uA with
+   st node    beta multiplier        8 bits + half step     |  one copy, two steered cascodes       range high)
+   |  ^        res_high_po, K = 4     ^ code, done          |  nine groups on plna, joined at done
+   |  |                               |                     +--(done low)--> rsense ---60k (bench)--- vss
+   |  +--vgn--+                       |    range_q, lna_join, lna_on         |
+   +--inject vbp                      |    (to mb_mirror)        mb_comparator <--- vref 0.6 V (bench)
                                   mb_sar (SystemVerilog) <--- cmp ---+
-                                   clk 1 MHz, wake (bench)
+                                   clk 1 MHz, wake, range (bench)
 ```
 
 ## Results
@@ -158,10 +161,15 @@ wiring, and its own configuration of kind analog with DRC, LVS, extraction and o
 The core's NMOS 1:4 pair is drawn D BB AA BB D with dummies, where the unit device shares its drain strip with a
 dummy finger whose gate, source and drain are all on `na`, so every island of the pair has the same two-finger
 shape. Its PMOS mirror and cascodes D AA BB BB AA D, and
-its res_high_po (1.41 um, 26.7 um long) has a dummy strip on each side. The mirror's PMOS diode and its output copy
-are common-centroid in two rows of ten fingers (D AA BBBB AA D over D BB AAAA BB D), and the NMOS input side is
-three islands of four fingers (D BB D, D A C D, D BB D), so the diode (A) and its cascode (C) see the same
-neighbours as the four mirror units (B). Every group has its own tap ring. The mirror fault (`tests/faults/mirror_contact_missing.patch`, the
+its res_high_po (1.41 um, 26.7 um long) has a dummy strip on each side. The mirror's matched array holds the PMOS
+diode, the calibrated output copy and the nine high-range groups, 88 fingers of W 10, L 6.66, in eleven rows of
+ten with a dummy at each row end. Each device is made of two-finger units that pair up point-symmetrically about
+the array centre, so the diode, the copy and every group have their centroid there, and the diode and copy fill
+the block around the centre, as the table at the top of `layout/mb_mirror.tcl` shows (the script stops if a
+device is off centre). The cascodes, the source switches, the join switch and the bias branches sit in two rows
+below the array, off its gate lines. The NMOS input side is three islands of four fingers (D BB D, D A C D,
+D BB D), so the diode (A) and its cascode (C) see the same neighbours as the four mirror units (B). Every group
+has its own tap ring. The mirror fault (`tests/faults/mirror_contact_missing.patch`, the
 via that joins the output cascode to the `iout` strap left out) fails LVS of `signoff/mb_mirror.toml`.
 
 The trim array is 32 slices of eight units (pfet_01v8, W 20, L 10) in four rows of eight under four `vbp` gate
@@ -200,9 +208,10 @@ block").
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `clk` | input | 1 MHz from the bench |
 | `wake` | input | Rises once VDD has crossed 1.62 V. Low holds the SAR in reset with code 0. |
+| `range` | input | Output range, sampled when the search loads code 128 after `wake` rises: low for 10 uA, high for 100 uA at `iout`. A change during the search or while `done` is high takes effect at the next wake. |
 | `vref` | input | 0.6 V from the bench |
 | `rsense` | output | The output copy's current while `done` is low (during the search), into a 60 kOhm resistor to `vss`. At most 3 pF of pad, lead and resistor outside the chip. Nothing once `done` is high. |
-| `iout` | output | 10 uA sourced into a load near 0.6 V once `done` is high. Nothing before. |
+| `iout` | output | 10 uA (100 uA with `range` high) sourced into a load near 0.6 V once `done` is high. Nothing before. |
 | `done` | output | Search finished, code held |
 | `code0` to `code7` | output | Trim code. 0 or 255 with `done` high means that the trim reached the end of its range. |
 
@@ -253,6 +262,23 @@ gates of the copy's two cascodes swap between the cascode bias and vdd, so the s
 judged now drives `iout`, together with the half unit. The output is within 2% of its final value 0.30 to 0.31 us
 after `done` in the signoff run (`t_ready_us` less `t_done_us` of `wake_fast`). A receiver that needs its bias
 during the search must take it from elsewhere.
+
+### High range
+
+The SAR samples `range` when it loads code 128 and holds it in `range_q` until wake falls. With `range_q` high,
+`lna_join` joins the gate node `plna` of the nine groups to the copy's gate `pgate` from the load through the bit-7
+decision, so their 40 pF settles with the core. It then opens, and the groups stay parked at their code-128
+current through the trials of bits 6 to 0, while `pgate` keeps its own fast time constant for the search. The
+groups' current flows to vss through a twin cascode until `done`. At `done`, `lna_on` switches their drain from the
+twin to the output cascode and `lna_join` closes again, so the output starts from the copy plus the parked groups
+and settles to ten times the copy. With `range_q` low, `plna` is pulled to vdd and the twin takes the groups'
+leakage, so `iout` carries the copy alone.
+
+| Register of mb_sar | High while |
+|---|---|
+| `range_q` | `range` was high at the load of code 128, until wake falls |
+| `lna_join` | `range_q` and (the settle wait through the bit-7 decision, or `done`) |
+| `lna_on` | `range_q` and `done` |
 
 ## Files
 

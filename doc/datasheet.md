@@ -20,9 +20,10 @@ around them are schematic, so a run that holds them is marked "schematic and ext
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 | `clk` | input | 1 MHz, from 0.85 to 2 MHz by the model (see below) |
 | `wake` | input | Rises once VDD has crossed 1.62 V. Low holds the search in reset with code 0. |
+| `range` | input | Output range, sampled when the search loads code 128: low for 10 uA, high for 100 uA at `iout`. A change during the search or while `done` is high takes effect at the next wake. |
 | `vref` | input | 0.6 V |
 | `rsense` | output | The output copy's current while `done` is low (during the search), into a 60 kOhm resistor to `vss`. At most 3 pF of pad, lead and resistor outside the chip. Nothing once `done` is high. |
-| `iout` | output | 10 uA sourced into a load near 0.6 V once `done` is high. Nothing before. |
+| `iout` | output | 10 uA (100 uA with `range` high) sourced into a load near 0.6 V once `done` is high. Nothing before. |
 | `done` | output | Search finished, code held |
 | `code0` to `code7` | output | Trim code. 0 or 255 with `done` high means that the trim reached the end of its range. |
 
@@ -45,6 +46,15 @@ off. The move is made on the gates of the two cascodes under the copy, one to `r
 one whose gate is at the cascode bias carries the whole current, and the other, with its gate at vdd, is off.
 No switch sits in series with the output. A wake that falls during a search returns the
 code to 0, and a new wake with the supply up runs the search again.
+
+In the 100 uA range (`range` high at the load of code 128) the search is the same. Nine more groups of the
+calibrated copy's fingers, each its own eight fingers of the same device, sit on their own gate node. They join
+the copy's gate from the load through the bit-7 decision, so their 40 pF settles with the core, and are then parked
+at their code-128 current while the copy's gate stays fast for the trials. Their current goes to vss through a
+twin cascode during the search. At `done` two switches under the cascodes move it to `iout`, and the gate nodes
+join again, so the output starts from the copy plus the parked groups and settles to ten times the copy. The
+high range is therefore a matched ratio of ten around the calibrated group, which sits at the centroid of the nine
+in the layout. In the 10 uA range the groups' gate is pulled to vdd and the twin takes their leakage.
 
 ## Electrical characteristics
 
@@ -201,6 +211,7 @@ itself.
 | Trim array | I_core x TRIM_GAIN x (code + HALF_UNIT x done) / 128 | mb_trim biased by mb_core, at code 128 with and without done |
 | Mirror | one copy, COPY_GAIN times a power law about 2.5 uA whose fitted exponent is 1.0025 at tt (a plain ratio), first order with TAU_MIRROR; steered to the sense node while done is low and to iout once done is high; the sense node an RC with the bench's 60 kOhm and 3 pF and the fitted C_SENSE_CHIP | mb_mirror alone with its steering driven as in the top level, a 5% step of its input up and down, before and after done |
 | Comparator | decides on the falling clock edge while enabled, high when rsense - vref exceeds OFFSET | the comparator's offset bisection |
+| High range | the nine groups' current follows 9 times the copy with TAU_JOIN while the join is closed and holds while it is open; iout adds it once lna_on is high | mb_mirror alone in the high range: groups parked at 2.5 uA in, the input stepped down by 20%, then joined again with done |
 
 `model_startup` runs every block through the netlists of its corner, fits the model, runs it on the 20 ns ramp
 and compares its core start-up time with the whole circuit on the same ramp. The specification asks for 20% at

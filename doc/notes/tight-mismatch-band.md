@@ -59,3 +59,18 @@ samples of the signoff run the band at ff_hot is 9.884 to 10.113 uA, and over th
 9.868 to 10.122 uA, so the row is met on both and was taken off the pending list. The margin at ff_hot is 0.018 uA
 on the 100-sample record, and the cure named above (a finer step at the strong corner) was not tried.
 
+
+**Status with the 100 uA range.** The mirror's nine groups, their switches and the redrawn array give a new draw
+again. Over the 30 samples of the signoff run the band at ff_hot is 9.817 to 10.169 uA (sigma 0.059 uA), and over
+100 samples at ff_hot 9.838 to 10.149 uA (mean 9.993, sigma 0.052 uA, `signoff sim signoff/maiden_bias.toml
+wake_fast --corner ff_hot --samples 100 -j 7`), so the row is missed and is back on `signoff/pending`. At tt and
+ss_cold the 30-sample sigma is 0.038 and 0.030 uA, and the row holds there.
+
+The new parts were checked for a share of it. On the schematic mirror the same 30 seeds at ff_hot give a sigma of
+0.0440 uA with the high-range devices' mismatch in, and 0.0441 uA with it removed (their `mult` set to 1e6 in a
+scratch copy), with the same codes, so the groups, the twin, the switches and their bias add nothing that the
+samples can see. The gear integration of the wake benches was checked on the five lowest of the 100 samples:
+their trapezoidal reruns give the same codes and currents to six digits. The sigma of 0.052 uA is the one that
+the 100 samples gave with the drawn array before the comparator was drawn (0.053 uA), and the 0.042 uA of the last
+record was the favourable draw. The three terms named above still set the band, and the two cures named there
+(a finer step at the strong corner and a comparator whose offset the search cancels) were not tried.
