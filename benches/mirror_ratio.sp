@@ -1,9 +1,9 @@
 Maiden-bias high-range ratio: iout with the nine groups joined against ten times the calibrated copy
 * 2.5 uA into itrim from a source of 10 MOhm and 100 fF, range high from 1 us, so the nine groups sit on pgate
 * through the join. The copy's current is read at rsense with done low, and iout once done and lna_on rise at
-* 14 us. Every control pin comes through the kit inverters that drive it in the top level, and both outputs are
+* 10 us. Every control pin comes through the kit inverters that drive it in the top level, and both outputs are
 * held at 0.6 V. The join stays closed, as the search closes it again at done.
-.param range_at=1u done_at=14u stop=28u
+.param range_at=1u done_at=10u stop=20u
 .csparam stop={stop}
 .csparam done_at={done_at}
 

@@ -3,7 +3,7 @@
 .include wake_parts.spice
 
 .param crossing={ramp*1.62/vdd}
-.param stop={crossing+34u}
+.param stop={crossing+28u}
 .csparam crossing={crossing}
 .csparam stop={stop}
 .csparam vlogic={vdd}

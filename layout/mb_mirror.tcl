@@ -344,15 +344,21 @@ foreach yc [list $yon $ypark] {
     rect m1 [expr {$xsw - 1.115}] [expr {$yc - 2.935}] [expr {$xsw + 1.115}] [expr {$yc - 2.705}]
 }
 
+# Vias of an 18-finger cascode at x: its source strips (odd) to the bar at
+# ysource, its drain strips (even) to the bar at ydrain
+proc strap_groupcas {x ysource ydrain} {
+    for {set j 0} {$j <= 18} {incr j} {
+        set xj [expr {$x + ($j - 9) * 2.29}]
+        if {$j % 2} { via1 $xj $ysource } else { via1 $xj $ydrain }
+    }
+}
+
 # Groups' output cascode: lna_out on the odd strips, iout on the even ones
 set xgc 14.4
 set ylo [expr {$yon - 1.2}]
 set yio [expr {$yP2 - 2.5}]
 place groupcas $xgc $yP2
-for {set j 0} {$j <= 18} {incr j} {
-    set x [expr {$xgc + ($j - 9) * 2.29}]
-    if {$j % 2} { via1 $x $ylo } else { via1 $x $yio }
-}
+strap_groupcas $xgc $ylo $yio
 hwire m2 [expr {$xsw - 0.8}] [expr {$xgc + 18.48}] $ylo 0.3
 hwire m2 [expr {$xgc - 20.77}] [expr {$xgc + 20.77}] $yio 0.3
 
@@ -367,10 +373,7 @@ set xtw -14.2
 set ytw [expr {$yP1 + 3.0}]
 set yvss [expr {$yP1 - 3.0}]
 place groupcas $xtw $yP1
-for {set j 0} {$j <= 18} {incr j} {
-    set x [expr {$xtw + ($j - 9) * 2.29}]
-    if {$j % 2} { via1 $x $ytw } else { via1 $x $yvss }
-}
+strap_groupcas $xtw $ytw $yvss
 hwire m2 [expr {$xtw - 18.48}] [expr {$xtw + 18.48}] $ytw 0.3
 hwire m2 [expr {$xtw - 20.77}] [expr {$xtw + 20.77}] $yvss 0.3
 

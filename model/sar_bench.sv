@@ -222,6 +222,17 @@ module sar_bench;
   localparam real FIRST_DECISION_NS = (ENABLE_EDGE + WAIT_CYCLES + 0.5) * PERIOD_NS;
   bit warm_wake;
 
+  // A power cycle with the core set to land between codes 100 and 101, and the code the search must reach
+  task automatic restart_at_100(input real offset, input real c_sense, output int expected, output real reference);
+    real core;
+    power_down();
+    core = core_between(100, offset);
+    dut.i_core_set = core;
+    dut.offset     = offset;
+    expected = expected_code(core, offset, c_sense);
+    power_up(reference);
+  endtask
+
   task automatic power_up(output real reference);
     if (!warm_wake) begin
       ramp_and_wake(reference);
@@ -378,12 +389,7 @@ module sar_bench;
     dut.c_sense = c_default;
 
     // 4. Wake falls during the bit 6 trial, then a new wake with the supply up
-    power_down();
-    core = core_between(100, offset);
-    dut.i_core_set = core;
-    dut.offset     = offset;
-    expected = expected_code(core, offset, c_default);
-    power_up(reference);
+    restart_at_100(offset, c_default, expected, reference);
     repeat (DONE_EDGE - 12) @(posedge clk);
     #250;
     if (code === 8'd0 || dut.cmp_en !== 1'b1)
@@ -437,12 +443,7 @@ module sar_bench;
     // 7. range raised during a search, and still high when done rises: the search stays in the low range
     range = 1'b0;
     sampled_range = 1'b0;
-    power_down();
-    core = core_between(100, offset);
-    dut.i_core_set = core;
-    dut.offset     = offset;
-    expected = expected_code(core, offset, c_default);
-    power_up(reference);
+    restart_at_100(offset, c_default, expected, reference);
     fork
       check_search("range raised in the search", expected, reference);
       begin
