@@ -3,7 +3,7 @@
 .include wake_parts.spice
 
 .param crossing={ramp*1.62/vdd}
-.param stop={crossing+28u}
+.param stop={crossing+26u}
 .csparam crossing={crossing}
 .csparam stop={stop}
 .csparam vlogic={vdd}
@@ -23,7 +23,7 @@ vcore_copy core_copy_top core_copy 0
 
 .control
 save time v(done) v(rsense) i(vout) i(vsupply) i(vcore_copy) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-tran 10n $&stop
+tran 20n $&stop
 let crossing_s = crossing + 0*time
 let vlogic_v = vlogic + 0*time
 set wr_singlescale
