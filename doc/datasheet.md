@@ -67,34 +67,40 @@ run folders of the last signoff run of `signoff/maiden_bias.toml` (see the READM
 <!-- characteristics: written by tools/datasheet_table.py from a signoff run -->
 | Characteristic | tt | ss_cold | ff_hot | Run and netlist |
 |---|---|---|---|---|
-| Output current after calibration, 20 ns ramp (uA) | 9.966 | 10.000 | 10.045 | wake_fast, schematic and extracted |
-| Output current after calibration, 20 us ramp (uA) | 9.966 | 10.000 | 10.045 | wake_slow, schematic and extracted |
+| Output current after calibration, 20 ns ramp (uA) | 9.967 | 10.001 | 10.038 | wake_fast, schematic and extracted |
+| Output current after calibration, 20 us ramp (uA) | 9.967 | 10.002 | 10.038 | wake_slow, schematic and extracted |
 | Trim code reached | 127 | 180 | 90 | wake_fast, schematic and extracted |
-| Output current after calibration under mismatch (uA) | 10.007 ± 0.032 (9.940 to 10.054, 30 samples) | 10.002 ± 0.029 (9.946 to 10.062, 30 samples) | 9.999 ± 0.038 (9.948 to 10.078, 30 samples) | wake_fast, schematic and extracted |
-| Trim code reached under mismatch | 126.5 ± 6.4 (115.0 to 141.0, 30 samples) | 178.3 ± 10.8 (159.0 to 204.0, 30 samples) | 88.9 ± 4.0 (81.0 to 98.0, 30 samples) | wake_fast, schematic and extracted |
-| Untrimmed output at code 128, under mismatch (uA) | 10.141 ± 0.511 (9.025 to 11.157, 30 samples) | 7.193 ± 0.456 (6.218 to 8.102, 30 samples) | 14.405 ± 0.619 (13.042 to 15.623, 30 samples) | untrimmed, schematic and extracted |
-| Output change, 1.62 to 1.98 V (%) | 0.117 | 0.172 | 0.075 | line_reg, schematic and extracted |
-| Crossing to ready, 20 ns ramp (us) | 22.31 | 22.29 | 22.30 | wake_fast, schematic and extracted |
-| Crossing to ready, 20 us ramp (us) | 22.31 | 22.35 | 22.30 | wake_slow, schematic and extracted |
-| Supply current after calibration (uA) | 47.7 | 40.3 | 58.4 | wake_fast, schematic and extracted |
-| Output at code 64 against code/128 of code 128, code held (%) | -0.19 | -0.50 | -0.19 | trim_transfer, schematic and extracted |
-| Output at code 255 against code/128 of code 128, code held (%) | 0.26 | 0.43 | 0.57 | trim_transfer, schematic and extracted |
+| Output current after calibration under mismatch (uA) | 9.999 ± 0.037 (9.904 to 10.050, 30 samples) | 9.999 ± 0.029 (9.942 to 10.041, 30 samples) | 9.994 ± 0.059 (9.884 to 10.073, 30 samples) | wake_fast, schematic and extracted |
+| Trim code reached under mismatch | 126.0 ± 5.7 (114.0 to 139.0, 30 samples) | 177.5 ± 9.5 (158.0 to 200.0, 30 samples) | 88.7 ± 3.6 (81.0 to 97.0, 30 samples) | wake_fast, schematic and extracted |
+| Untrimmed output at code 128, under mismatch (uA) | 10.171 ± 0.456 (9.192 to 11.203, 30 samples) | 7.221 ± 0.408 (6.367 to 8.161, 30 samples) | 14.432 ± 0.550 (13.229 to 15.655, 30 samples) | untrimmed, schematic and extracted |
+| Output change, 1.62 to 1.98 V (%) | 0.117 | 0.172 | 0.087 | line_reg, schematic and extracted |
+| Crossing to ready, 20 ns ramp (us) | 22.26 | 22.30 | 22.25 | wake_fast, schematic and extracted |
+| Crossing to ready, 20 us ramp (us) | 22.26 | 22.30 | 22.24 | wake_slow, schematic and extracted |
+| Supply current after calibration (uA) | 48.3 | 40.8 | 59.0 | wake_fast, schematic and extracted |
+| Output at code 64 against code/128 of code 128, code held (%) | -0.19 | -0.50 | -0.25 | trim_transfer, schematic and extracted |
+| Output at code 255 against code/128 of code 128, code held (%) | 0.26 | 0.43 | 0.59 | trim_transfer, schematic and extracted |
 | Core start-up time after the crossing (us) | 3.50 | 3.84 | 3.44 | wake_fast, schematic and extracted |
 | Core current, 2 ms ramp (uA) | 10.009 | 7.153 | 13.933 | core_ramp, extracted |
 | Start-up branch current once live (nA) | 17.2 | 9.9 | 26.4 | core_ramp, extracted |
 | Comparator offset (mV) | 0.34 ± 1.52 (-3.28 to 2.59, 30 samples) | 0.44 ± 1.56 (-3.28 to 2.97, 30 samples) | 0.01 ± 1.58 (-4.03 to 2.34, 30 samples) | comparator_offset, schematic and extracted |
 | Comparator decision time, 1.2 mV overdrive (ns) | 8.4 | 62.6 | 4.8 | comparator_decision, schematic and extracted |
+| Output current after calibration, range high, 20 ns ramp (uA) | 100.33 | 99.90 | 100.43 | wake_fast_lna, schematic and extracted |
+| Output current after calibration, range high, 20 us ramp (uA) | 100.33 | 99.90 | 100.43 | wake_slow_lna, schematic and extracted |
+| Crossing to ready, range high, 20 ns ramp (us) | 22.06 | 22.68 | 23.00 | wake_fast_lna, schematic and extracted |
+| Output 0.5 us after done over its final value, range high | 0.993 | 0.961 | 1.084 | wake_fast_lna, schematic and extracted |
+| Supply current after calibration, range high (uA) | 138.7 | 130.7 | 149.3 | wake_fast_lna, schematic and extracted |
+| High-range output against ten times the calibrated copy, mirror alone, under mismatch (%) | 0.056 ± 0.383 (-0.956 to 0.820, 30 samples) | 0.048 ± 0.494 (-1.255 to 1.037, 30 samples) | 0.055 ± 0.324 (-0.801 to 0.700, 30 samples) | mirror_ratio, schematic and extracted |
 | Model start-up time (us) | 3.04 | 3.44 | 2.65 | model_startup, model |
-| Model start-up time against the transistors (%) | -13.21 | -10.42 | -23.08 | model_startup, model against wake on the 20 ns ramp |
+| Model start-up time against the transistors (%) | -13.20 | -10.33 | -23.12 | model_startup, model against wake on the 20 ns ramp |
 | Model start-up branch current (nA) | 17.2 | 9.9 | 26.4 | model_startup, model |
 | Model trim code reached | 128 | 180 | 90 | model_startup, model |
 <!-- end of characteristics -->
 
 The untrimmed output is the output at code 128 with `done` high, before any search. Its spread over corners and
 mismatch is what the trim removes. With the code held, the transfer is code/128 of the output at code 128 within
-0.57% at every corner (the `trim_transfer` rows above), so the search ends on code floor(128.5 x 10 uA / I) for an
-untrimmed output I. At ss_cold the three-sigma low end, 5.92 uA, gives code 217, and at ff_hot the high end,
-15.98 uA, gives code 80, so the stretch row `iout_untrimmed_range` (the target at least 8 codes inside the trim
+0.59% at every corner (the `trim_transfer` rows above), so the search ends on code floor(128.5 x 10 uA / I) for an
+untrimmed output I. At ss_cold the three-sigma low end, 6.00 uA, gives code 214, and at ff_hot the high end,
+16.08 uA, gives code 79, so the stretch row `iout_untrimmed_range` (the target at least 8 codes inside the trim
 range) is met at every corner. Over 100 samples a corner (`make mismatch`) the trimmed output stayed within the
 range that `doc/mismatch.md` records.
 
@@ -119,6 +125,28 @@ rms from 10 Hz to 1 MHz at tt.
 | tt | 1.457 | 614 | 47.6 | 9.80 | 8.81 |
 | ss_cold | 1.345 | 560 | 38.4 | 7.85 | 6.99 |
 | ff_hot | 1.559 | 599 | 61.8 | 12.5 | 11.3 |
+
+### High range
+
+With `range` high the output is the calibrated copy and its nine groups. The figures below are from the same
+signoff run as the table above, with the mirror extracted, except the compliance, which comes from `make
+datasheet` (`compliance_lna` at ss_cold with code 180 held, where the search ends there, so the output is
+100 uA). The ratio is the mirror bench on `mb_mirror` alone: `iout` with `range` and `done` high over ten times
+the copy's current at `rsense` with `done` low, for 2.5 uA into `itrim`.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Output after calibration, 20 ns and 20 us ramps (uA) | 100.33 | 99.90 | 100.43 |
+| Ratio against ten copies, mean plus and minus 3 sigma over 30 samples (%) | -1.09 to 1.20 | -1.43 to 1.53 | -0.92 to 1.03 |
+| Crossing to output within 2% of final (us) | 22.06 | 22.68 | 23.00 |
+| Output 0.5 us after `done` over its final value | 0.993 | 0.961 | 1.084 |
+| Supply current after calibration (uA) | 138.7 | 130.7 | 149.3 |
+| Compliance, output within 1% of its 0.6 V value (V) | | 1.303 (99.88 uA at 0.6 V, 45 MOhm about it) | |
+
+The whole circuit under mismatch in the high range is recorded by `make mismatch` in `doc/mismatch_lna.md`
+(30 samples a corner, the widest band 97.83 to 101.86 uA at ff_hot, against 96 to 104 uA). The high range costs about 90 uA of supply during the search as well, because the groups'
+parked current flows to vss through the twin until `done`: at tt the supply averages 143.3 uA from 15 to 20 us
+after the crossing, against 53.4 uA in the 10 uA range (`wake_fast_lna` and `wake_fast` of the signoff run).
 
 ### Drift with the code held
 
@@ -167,13 +195,16 @@ transistors' 127 (see the model section).
 |---|---|---|
 | mb_core | 2179 | drawn, signoff of `signoff/mb_core.toml` |
 | mb_startup | 660 | drawn, signoff of `signoff/mb_startup.toml` |
-| mb_mirror | 3882 | drawn, signoff of `signoff/mb_mirror.toml` |
+| mb_mirror | 12439 | drawn, signoff of `signoff/mb_mirror.toml` (the nine high-range groups included) |
 | mb_trim | 13994 | drawn, signoff of `signoff/mb_trim.toml` |
 | mb_comparator | 3774 | drawn, signoff of `signoff/mb_comparator.toml` |
-| mb_sar | 3246 | placed and routed die of the stock OpenROAD flow (`sar_flow`), 1246 um2 of cells by the flow's log |
-| Total | 27735 | every block drawn or routed, before the wiring between blocks |
+| mb_sar | 3549 | placed and routed die of the stock OpenROAD flow (`sar_flow`), 1386 um2 of cells by the flow's log |
+| Total | 36595 | every block drawn or routed, before the wiring between blocks |
 
-The total is over the plan's 0.018 mm2, mostly because the trim array carries 6400 um2 of slice gate for the
+The mirror grew from 3882 to 12439 um2 with the 100 uA range, against the plan's estimate of about 12,500 um2:
+its matched array is now 88 fingers in eleven rows of ten with a dummy at each row end, and the two 18-finger
+cascodes, their source switches and the join switch sit in two rows below it. That is 141 um2 of block a matched
+finger, where the plan took 116 um2 from the old drawn mirror. The total is over the plan's 0.018 mm2, mostly because the trim array carries 6400 um2 of slice gate for the
 matching of the 127 to 128 step. Its 32 slices of 200 um2 take 25 um2 a unit, where the plan had 16, because a
 slice at the unit's 16 um2 a unit gave a major-step sigma of 0.47 LSB at ss_cold against the 0.5 LSB of
 `trim_major_step_sigma` (design note "Trim slices of eight units at the unit's length"). The start-up is 660 um2
@@ -190,13 +221,20 @@ of gate beside them.
 | ![Trimmed output and code against temperature](plots/iout_vs_temperature.png) | ![Output against output voltage](plots/compliance.png) |
 | ![Output current noise](plots/noise.png) | ![Trim transfer from the model](plots/trim_transfer.png) |
 | ![Drift with the code held from 27 C](plots/drift.png) | ![Output per volt of supply ripple](plots/ripple.png) |
+| ![Output as the nine groups join at done, range high](plots/join.png) | |
 
 Each plot names its run in its title. All but the trim transfer come from `make datasheet`, which runs the
 benches through `signoff sim` with the drawn blocks extracted and the rest schematic. The wake plot shows the
 output and code after the 20 ns ramp at the three corners. The supply and temperature plots show the output after
 a full wake at tt, each point a wake of its own. The trim transfer comes from the real-number model at tt, one
 wake a code. Its mirror law is fitted about 2.5 uA and is a plain ratio (exponent 1.0025), which the transistors
-confirm at codes 64 and 255 within 0.52% at every corner (`trim_transfer`).
+confirm at codes 64 and 255 within 0.59% at every corner (`trim_transfer`). The join plot shows the output in the
+100 uA range from 0.5 us before `done` to 3 us after it at the three corners (`wake_fast_lna`). At tt the search
+ends on code 128, where the groups were parked, so the output is at its final value at once. At ss_cold (code 180)
+it starts about a quarter low and at ff_hot (code 90) about a third high, and in both it settles with a time
+constant near 0.3 us. The join plot and the high-range compliance come from `make datasheet`'s runs on the tree
+with the high range. The other curves and the compliance, noise, drift and ripple tables were made by `make datasheet` on
+the tree before it (commit 7f9a4b7) and were not rerun, so they do not include the nine groups' extra load.
 
 ## Real-number model
 
@@ -222,7 +260,12 @@ higher at 0 and 27 C, with start-up errors from -10% (85 C) to -21% (-40 C). The
 the tt fit that `model_startup` makes in signoff, and `tests/test_model_defaults.py` runs that fit under `make test` and holds
 every default within 0.5% of it. The logic bench runs on those defaults, and `make model-records` compiles
 with the fits that its own corner runs wrote. The planted fault with a start-up stack of 3 segments instead of 31 raises the model's start-up branch current to
-279 nA at ff_hot, which the project's row `model_startup_current` catches.
+279 nA at ff_hot, which the project's row `model_startup_current` catches. In the 100 uA range the model adds the
+nine groups' current, which follows nine copies with TAU_JOIN while the join is closed and holds while it is
+open. TAU_JOIN is 339 ns at tt from the mirror alone (design note "Join time constant of the model"), because at tt
+the search ends on code 128, where the parked groups already carry their final current and the whole circuit
+shows no step to fit. Where the search ends far from 128 the whole circuit settles with 0.27 us (ss_cold) and
+0.34 us (ff_hot).
 
 ## Trim logic
 
@@ -230,9 +273,11 @@ with the fits that its own corner runs wrote. The planted fault with a start-up 
 
 | Bench | What it runs | Figure |
 |---|---|---|
-| `sar_bench` | A self-checking bench around the model, run with the settle wait at its default of five cycles and at zero: core currents over the whole trim range and past both ends, comparator offsets of both signs, 3 pF on `rsense`, a wake that falls during a search, and a second wake with the supply up | `failures` |
+| `sar_bench` | A self-checking bench around the model, run with the settle wait at its default of five cycles and at zero: core currents over the whole trim range and past both ends, comparator offsets of both signs, 3 pF on `rsense`, a wake that falls during a search, a second wake with the supply up, and the 100 uA range: `range_q`, `lna_join` and `lna_on` on every edge of a search, the output ten times the low range's within 0.1%, `range` raised during a search and lowered while `done` is high (both ignored until the next wake) | `failures` |
 | `sar_reset` | `mb_sar` in Icarus from unknown inputs, reset by `wake` with and without a clock | `unknown_outputs` |
 | `sar_flow` | The kit's stock OpenROAD flow on sky130hd, then the worst setup and hold slack with a 5% derate at ss, -40 C, 1.60 V and ff, 100 C, 1.95 V | `route_violations`, `slack_slow_ns`, `slack_fast_ns` |
 
 The planted fault that keeps the trial bit on a "too high" decision ends every search on 255 and fails the logic
-bench.
+bench. With the three range registers the flow's die is 3549 um2 (1386 um2 of cells by its log), and the worst
+slack is 0.125 ns at the slow corner and 0.088 ns at the fast one, on the removal check from `wake_sync` to the code
+flip-flops, which the three new flip-flops' reset loads further (`sar_flow` in the signoff run).

@@ -9,6 +9,6 @@ An extracted block gives each drawn device its own mismatch draw, where a schema
 
 | Corner | Samples | Mean (uA) | Sigma (uA) | Least (uA) | Greatest (uA) | 3-sigma band (uA) | Outside the limits | Codes | Failed runs |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_hot | 100 | 9.9950 | 0.0422 | 9.8870 | 10.0999 | 9.868 to 10.122 | none | 81 to 98 (mean 89.5) | none |
-| ss_cold | 100 | 10.0028 | 0.0329 | 9.9248 | 10.1013 | 9.904 to 10.101 | none | 159 to 204 (mean 180.2) | none |
-| tt | 100 | 10.0021 | 0.0320 | 9.9181 | 10.0615 | 9.906 to 10.098 | none | 115 to 141 (mean 127.5) | none |
+| ff_hot | 100 | 9.9933 | 0.0518 | 9.8835 | 10.0784 | 9.838 to 10.149 | none | 81 to 98 (mean 89.8) | none |
+| ss_cold | 100 | 10.0002 | 0.0318 | 9.9093 | 10.0776 | 9.905 to 10.096 | none | 158 to 203 (mean 180.6) | none |
+| tt | 100 | 9.9992 | 0.0334 | 9.9034 | 10.0745 | 9.899 to 10.099 | none | 114 to 141 (mean 127.8) | none |

@@ -61,7 +61,7 @@ on the 100-sample record, and the cure named above (a finer step at the strong c
 
 
 **Status with the 100 uA range.** The mirror's nine groups, their switches and the redrawn array give a new draw
-again. Over the 30 samples of the signoff run the band at ff_hot is 9.817 to 10.169 uA (sigma 0.059 uA), and over
+again. Over the 30 samples of the signoff run the band at ff_hot is 9.817 to 10.170 uA (sigma 0.059 uA), and over
 100 samples at ff_hot 9.838 to 10.149 uA (mean 9.993, sigma 0.052 uA, `signoff sim signoff/maiden_bias.toml
 wake_fast --corner ff_hot --samples 100 -j 7`), so the row is missed and is back on `signoff/pending`. At tt and
 ss_cold the 30-sample sigma is 0.038 and 0.030 uA, and the row holds there.
