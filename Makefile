@@ -48,7 +48,7 @@ wake: all
 
 # Longer records that CI does not make. A run that fails is kept in the record as a failed run.
 MISMATCH_RUN := signoff sim signoff/maiden_bias.toml wake_fast --corner tt,ss_cold,ff_hot --samples 100 -j $(CORES) --out $(BUILD)/mismatch
-# The 100 uA range on 30 samples a corner, because a whole-circuit run costs about a CPU-minute
+# The 100 uA range on 30 samples a corner, because each whole-circuit run costs about 30 CPU-seconds
 MISMATCH_LNA_RUN := signoff sim signoff/maiden_bias.toml wake_fast_lna --corner tt,ss_cold,ff_hot --samples 30 -j $(CORES) --out $(BUILD)/mismatch_lna
 mismatch: all
 	$(MISMATCH_RUN) > $(BUILD)/mismatch.log 2>&1 || true

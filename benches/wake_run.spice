@@ -10,7 +10,7 @@
 
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 
-* Gear integration. With the trapezoidal rule the output current after done can ring from one 10 ns step to the
+* Gear integration. With the trapezoidal rule the output current after done can ring from one time step to the
 * next by about 2%, which moved the ready time by 0.3 us at one crossing.
 .option method=gear
 
